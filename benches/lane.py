@@ -10,13 +10,9 @@ import sys
 ROOT = pathlib.Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
-from smitx import bench, measure, raw, spice  # noqa: E402
+from smitx import bench, lanedeck, measure, raw, spice  # noqa: E402
+from smitx.cells import BLOCKS, STANDINS, subckt_blocks  # noqa: E402
 
-BLOCKS = ["tspc_mux2", "tspc_divider", "cml_to_cmos", "cmos_to_cml", "cml_mux2", "cml_dff", "cml_mux4",
-          "clock_buffer", "cml_divider", "predriver", "output_stage", "pad", "current_dac", "tap_bias",
-          "bias", "bandgap", "reference", "peak_detector", "cm_detector", "sense_select", "comparator"]
-STANDINS = ROOT / "benches" / "standins.sp"
-CHANNEL = ROOT / "channel" / "ladder.sp"
 PREROLL_BITS = 220
 COMPARED_BITS = 128
 
@@ -25,99 +21,19 @@ NOMINAL_MODULATION = 712
 NOMINAL_SINK = 320
 
 
-def subckt_blocks(text):
-    """A netlist's subcircuits by name, each with its lines."""
-    blocks, name, lines = {}, None, []
-    for line in text.splitlines():
-        words = line.split()
-        if words and words[0].lower() == ".subckt":
-            name, lines = words[1].lower(), []
-        if name is not None:
-            lines.append(line)
-            if words and words[0].lower() == ".ends":
-                blocks[name] = "\n".join(lines) + "\n"
-                name = None
-    return blocks
-
-
-def netlist(standins):
-    """Cells as signoff gives them, or the files in ip/ with chosen blocks behavioural."""
-    if os.environ.get("SIGNOFF_NETLIST"):
-        if standins:
-            raise spice.SimulationError("stand-ins are never simulated under signoff")
-        return spice.cells_netlist()
-    parts = []
-    models = subckt_blocks(STANDINS.read_text()) if standins else {}
-    for name in BLOCKS:
-        path = ROOT / "ip" / f"{name}.sp"
-        if name in standins or not path.is_file():
-            if name not in models:
-                raise spice.SimulationError(f"{name} has neither a cell nor a stand-in")
-            parts.append(models[name])
-        else:
-            parts.append(path.read_text())
-    if models:
-        parts += [text for key, text in models.items() if key.startswith("sb_")]
-    return "\n".join(parts)
-
-
-def lane_body(vdd, vddl, codes, folder, stop):
-    mod, sink, pre, post = codes
-    ports = " ".join(f"d{n}" for n in range(32))
-    lines = [
-        bench.supplies(),
-        bench.clocks(vdd),
-        bench.reference_current(),
-        "von on 0 {vddl}\nvtxon tx_on 0 {vddl}\nvsel0 sel0 0 0\nvsel1 sel1 0 0\nvswap swap 0 0\n",
-        bench.code_sources("mod", mod, 10, vddl),
-        bench.code_sources("sink", sink, 10, vddl),
-        bench.code_sources("pre", pre, 3, vddl),
-        bench.code_sources("post", post, 4, vddl),
-        bench.word_source(folder, bench.prbs_words(), vddl),
-        f"xlane {ports} ckip ckin ckqp ckqn iref on tx_on",
-        "+ " + " ".join(f"mod{k}" for k in range(10)),
-        "+ " + " ".join(f"sink{k}" for k in range(10)),
-        "+ pre0 pre1 pre2 post0 post1 post2 post3 sel0 sel1 swap clk_word cmpout",
-        "+ padp padn clk_ser clk_word vdd vddl 0 smitx_lane",
-        bench.far_end(vdd),
+def run_lane(corner, folder, codes, standins=(), compared=COMPARED_BITS, preroll=PREROLL_BITS, plot=None):
+    folder = spice.prepare(folder)
+    first = preroll * bench.UI
+    stop = first + (compared + 2) * bench.UI
+    control = "\n".join([
         ".save v(rxp) v(rxn) v(farp) v(farn) v(padp) v(padn) v(clk_ser) i(vvdd) i(vvddl)",
         ".control",
         "set filetype=binary",
         f"tran 1p {stop:.5g}",
         "write lane.raw",
         ".endc",
-    ]
-    return "\n".join(lines) + "\n"
-
-
-def channel_text(standins=()):
-    if "channel" in standins:
-        return subckt_blocks(STANDINS.read_text())["channel"]
-    if not CHANNEL.is_file():
-        raise spice.SimulationError(f"no channel model at {CHANNEL}")
-    return CHANNEL.read_text()
-
-
-def build_deck(corner, folder, codes, stop, standins):
-    vdd, vddl = bench.conditions(corner)
-    parts = [
-        f"smitx lane at {corner}",
-        spice.corner_header(corner),
-        netlist(standins),
-        "".join(p.read_text() + "\n" for p in spice.level_files()),
-        f".include {spice.stdcell_spice()}",
-        channel_text(standins),
-        lane_body(vdd, vddl, codes, folder, stop),
-        ".end",
-    ]
-    return "\n".join(parts)
-
-
-def run_lane(corner, folder, codes, standins=(), compared=COMPARED_BITS, preroll=PREROLL_BITS, plot=None):
-    folder = spice.prepare(folder)
-    first = preroll * bench.UI
-    stop = first + (compared + 2) * bench.UI
-    deck = build_deck(corner, folder, codes, stop, set(standins))
+    ])
+    deck = lanedeck.build_deck(corner, folder, codes, control, set(standins))
     before = resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime
     spice.run(deck, folder, name="lane")
     cpu = resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime - before
@@ -175,7 +91,7 @@ def model_figures(corner, folder):
     folder = spice.prepare(folder)
     deck = "\n".join([
         "channel loss",
-        channel_text(),
+        lanedeck.channel_text(),
         "xchannel inp inn outp outn 0 channel",
         "vinp src 0 dc 0 ac 1",
         "rsource src inp 50",

@@ -29,9 +29,10 @@ Device limits hold in DC and in transient at every corner:
 * sg13_lv sees at most 1.32 V between any two terminals.
 * An npn13G2 whose base is fed from a high impedance (mirrors, sinks, current
   sources) stays below 1.6 V Vce. Its instance name starts with ``xqs``.
-* Every other npn13G2 is a signal device and stays within 0.4 to 2.0 V Vce,
-  static data and burst idle included. Its instance name starts with ``xq``
-  but not ``xqs``.
+* Every other npn13G2 is a signal device and stays below 2.0 V Vce, static
+  data and burst idle included, and above 0.4 V while it conducts. An idle
+  device that carries no current may sit lower. Its instance name starts with
+  ``xq`` but not ``xqs``.
 * Every npn13G2 carries at most 3 mA per emitter (Nx emitters carry 3 mA each).
 
 MOS instances give ``as``, ``ad``, ``ps`` and ``pd`` explicitly, with a

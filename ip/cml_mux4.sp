@@ -1,73 +1,90 @@
 .subckt cml_mux4 d0p d0n d1p d1n d2p d2n d3p d3n ckip ckin ckqp ckqn outp outn bias vdd gnd
 
 * output loads
-xrlp vdd outp gnd rppd w=3u l=1.465u
-xrln vdd outn gnd rppd w=3u l=1.465u
+xrloadp vdd outp gnd rppd w=3u l=1.464u $ 150 ohm, 0.3 V at 2.1 mA
+xrloadn vdd outn gnd rppd w=3u l=1.464u $ 150 ohm, 0.3 V at 2.1 mA
 
 * data pairs
-xqd0p outn d0p emitter0 gnd npn13G2 Nx=1
-xqd0n outp d0n emitter0 gnd npn13G2 Nx=1
-xqd1p outn d1p emitter1 gnd npn13G2 Nx=1
-xqd1n outp d1n emitter1 gnd npn13G2 Nx=1
-xqd2p outn d2p emitter2 gnd npn13G2 Nx=1
-xqd2n outp d2n emitter2 gnd npn13G2 Nx=1
-xqd3p outn d3p emitter3 gnd npn13G2 Nx=1
-xqd3n outp d3n emitter3 gnd npn13G2 Nx=1
+xqd0p outn d0p emitter0 gnd npn13G2 Nx=1 $ smallest device, least load on the outputs
+xqd0n outp d0n emitter0 gnd npn13G2 Nx=1 $ smallest device, least load on the outputs
+xqd1p outn d1p emitter1 gnd npn13G2 Nx=1 $ smallest device, least load on the outputs
+xqd1n outp d1n emitter1 gnd npn13G2 Nx=1 $ smallest device, least load on the outputs
+xqd2p outn d2p emitter2 gnd npn13G2 Nx=1 $ smallest device, least load on the outputs
+xqd2n outp d2n emitter2 gnd npn13G2 Nx=1 $ smallest device, least load on the outputs
+xqd3p outn d3p emitter3 gnd npn13G2 Nx=1 $ smallest device, least load on the outputs
+xqd3n outp d3n emitter3 gnd npn13G2 Nx=1 $ smallest device, least load on the outputs
 
-* keep-alive pairs
-xqk0p outp d0p keep0 gnd npn13G2 Nx=1
-xqk0n outn d0n keep0 gnd npn13G2 Nx=1
-xqk1p outp d1p keep1 gnd npn13G2 Nx=1
-xqk1n outn d1n keep1 gnd npn13G2 Nx=1
-xqk2p outp d2p keep2 gnd npn13G2 Nx=1
-xqk2n outn d2n keep2 gnd npn13G2 Nx=1
-xqk3p outp d3p keep3 gnd npn13G2 Nx=1
-xqk3n outn d3n keep3 gnd npn13G2 Nx=1
-xrk0 keep0 gnd gnd rppd w=0.5u l=30u
-xrk1 keep1 gnd gnd rppd w=0.5u l=30u
-xrk2 keep2 gnd gnd rppd w=0.5u l=30u
-xrk3 keep3 gnd gnd rppd w=0.5u l=30u
-xre0 emitter0 gnd gnd rppd w=0.5u l=30u
-xre1 emitter1 gnd gnd rppd w=0.5u l=30u
-xre2 emitter2 gnd gnd rppd w=0.5u l=30u
-xre3 emitter3 gnd gnd rppd w=0.5u l=30u
+* slot steering
+xqtail0 emitter0 select0 tail gnd npn13G2 Nx=2 $ two emitters keep the drop in re small at 2.1 mA
+xqtail1 emitter1 select1 tail gnd npn13G2 Nx=2 $ two emitters keep the drop in re small at 2.1 mA
+xqtail2 emitter2 select2 tail gnd npn13G2 Nx=2 $ two emitters keep the drop in re small at 2.1 mA
+xqtail3 emitter3 select3 tail gnd npn13G2 Nx=2 $ two emitters keep the drop in re small at 2.1 mA
 
-* slot selector
-xqs0 emitter0 select0 tail gnd npn13G2 Nx=2
-xqs1 emitter1 select1 tail gnd npn13G2 Nx=2
-xqs2 emitter2 select2 tail gnd npn13G2 Nx=2
-xqs3 emitter3 select3 tail gnd npn13G2 Nx=2
-xmtail tail bias gnd gnd sg13_lv_nmos w=80u l=0.5u ng=20 as=14.96p ad=13.6p ps=95.48u pd=86.8u
+* tail sink
+* an npn mirror sinks the tail instead of 20 unit sinks, whose 32 fF of drain capacitance on the
+* tail node gave a glitch of 12% of the swing at each slot boundary
+xqstail tail tail_base tail_emitter gnd npn13G2 Nx=2 $ 2.1 mA, 6 fF on the tail
+xrtail tail_emitter gnd gnd rppd w=4u l=1.148u $ 92 ohm, 0.19 V leaves 0.35 V on the sink at cold
+
+* tail reference
+xmref reference bias gnd gnd sg13_lv_nmos w=4u l=0.5u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u $ one unit
+xrdrop mirror_gate reference gnd rppd w=1u l=15.206u $ 4 kohm keeps the unit drain under 1.2 V
+xmpdiode mirror_gate mirror_gate vdd vdd sg13_hv_pmos w=20u l=1u ng=4 as=5.1p ad=3.4p ps=32.04u pd=21.36u $ 100 uA at 1.2 V gate drive
+xmpmirror tail_base mirror_gate vdd vdd sg13_hv_pmos w=40u l=1u ng=8 as=8.5p ad=6.8p ps=53.4u pd=42.72u $ twice the diode, 200 uA
+xqsref tail_base tail_base reference_emitter gnd npn13G2 Nx=1 $ 200 uA
+xrreference reference_emitter gnd gnd rppd w=1u l=4.566u $ 1.25 kohm, 0.25 V sets about ten times 200 uA in the tail
 
 * select followers
-xqf0 vdd phase0 select0 gnd npn13G2 Nx=1
-xqf1 vdd phase1 select1 gnd npn13G2 Nx=1
-xqf2 vdd phase2 select2 gnd npn13G2 Nx=1
-xqf3 vdd phase3 select3 gnd npn13G2 Nx=1
-xrf0 select0 gnd gnd rppd w=0.5u l=30u
-xrf1 select1 gnd gnd rppd w=0.5u l=30u
-xrf2 select2 gnd gnd rppd w=0.5u l=30u
-xrf3 select3 gnd gnd rppd w=0.5u l=30u
+xqf0 vdd phase0 select0 gnd npn13G2 Nx=1 $ smallest device
+xqf1 vdd phase1 select1 gnd npn13G2 Nx=1 $ smallest device
+xqf2 vdd phase2 select2 gnd npn13G2 Nx=1 $ smallest device
+xqf3 vdd phase3 select3 gnd npn13G2 Nx=1 $ smallest device
+xrf0 select0 gnd gnd rppd w=0.5u l=30.866u $ 16 kohm, 0.1 mA sets the falling select edge
+xrf1 select1 gnd gnd rppd w=0.5u l=30.866u $ 16 kohm, 0.1 mA sets the falling select edge
+xrf2 select2 gnd gnd rppd w=0.5u l=30.866u $ 16 kohm, 0.1 mA sets the falling select edge
+xrf3 select3 gnd gnd rppd w=0.5u l=30.866u $ 16 kohm, 0.1 mA sets the falling select edge
 
 * phase combiner
-xrc0 vdd phase0 gnd rppd w=1u l=2.63u
-xrc1 vdd phase1 gnd rppd w=1u l=2.63u
-xrc2 vdd phase2 gnd rppd w=1u l=2.63u
-xrc3 vdd phase3 gnd rppd w=1u l=2.63u
-xqci0 phase0 ckin itail gnd npn13G2 Nx=1
-xqci1 phase1 ckin itail gnd npn13G2 Nx=1
-xqci2 phase2 ckip itail gnd npn13G2 Nx=1
-xqci3 phase3 ckip itail gnd npn13G2 Nx=1
-xqcq0 phase0 ckqp qtail gnd npn13G2 Nx=1
-xqcq1 phase1 ckqn qtail gnd npn13G2 Nx=1
-xqcq2 phase2 ckqn qtail gnd npn13G2 Nx=1
-xqcq3 phase3 ckqp qtail gnd npn13G2 Nx=1
-xqli itail itail ishift gnd npn13G2 Nx=1
-xqlq qtail qtail qshift gnd npn13G2 Nx=1
-xmi ishift bias gnd gnd sg13_lv_nmos w=4u l=0.5u m=4 as=1.36p ad=1.36p ps=8.68u pd=8.68u
-xmq qshift bias gnd gnd sg13_lv_nmos w=4u l=0.5u m=4 as=1.36p ad=1.36p ps=8.68u pd=8.68u
+* phase k carries one unit for each of I and Q that is on the wrong side for slot k, so the
+* select of the open slot sits one unit above its two neighbours and two above the fourth
+xrc0 vdd phase0 gnd rppd w=1u l=1.536u $ 467 ohm, 0.14 V per 0.3 mA unit
+xrc1 vdd phase1 gnd rppd w=1u l=1.536u $ 467 ohm, 0.14 V per 0.3 mA unit
+xrc2 vdd phase2 gnd rppd w=1u l=1.536u $ 467 ohm, 0.14 V per 0.3 mA unit
+xrc3 vdd phase3 gnd rppd w=1u l=1.536u $ 467 ohm, 0.14 V per 0.3 mA unit
+xqci0 phase0 ckin common_i gnd npn13G2 Nx=1 $ smallest device, 0.3 mA
+xqci1 phase1 ckin common_i gnd npn13G2 Nx=1 $ smallest device, 0.3 mA
+xqci2 phase2 ckip common_i gnd npn13G2 Nx=1 $ smallest device, 0.3 mA
+xqci3 phase3 ckip common_i gnd npn13G2 Nx=1 $ smallest device, 0.3 mA
+xqcq0 phase0 ckqp common_q gnd npn13G2 Nx=1 $ smallest device, 0.3 mA
+xqcq1 phase1 ckqn common_q gnd npn13G2 Nx=1 $ smallest device, 0.3 mA
+xqcq2 phase2 ckqn common_q gnd npn13G2 Nx=1 $ smallest device, 0.3 mA
+xqcq3 phase3 ckqp common_q gnd npn13G2 Nx=1 $ smallest device, 0.3 mA
+xqdropi common_i common_i sink_i gnd npn13G2 Nx=1 $ one vbe keeps the sink drain under 1.2 V
+xqdropq common_q common_q sink_q gnd npn13G2 Nx=1 $ one vbe keeps the sink drain under 1.2 V
+xmsinki sink_i bias gnd gnd sg13_lv_nmos w=24u l=0.5u ng=6 as=5.44p ad=4.08p ps=34.72u pd=26.04u $ six units
+xmsinkq sink_q bias gnd gnd sg13_lv_nmos w=24u l=0.5u ng=6 as=5.44p ad=4.08p ps=34.72u pd=26.04u $ six units
+
+* crossing charge
+* the combiner sinks dip at every clock crossing, as the tail does, and these plates pass that dip
+* to the tail emitter, so the tail sink draws the charge that the tail and the newly selected
+* emitter give up at a slot boundary instead of taking it from the loads
+xcinji sink_i tail_emitter cap_cmim w=3.6u l=3.6u $ 20 fF cancels about half the glitch
+xcinjq sink_q tail_emitter cap_cmim w=3.6u l=3.6u $ 20 fF cancels about half the glitch
 
 * wire estimates
-cwp outp gnd 10f
-cwn outn gnd 10f
+cwoutp outp gnd 10f $ estimate, route to the next cell
+cwoutn outn gnd 10f $ estimate, route to the next cell
+cwtail tail gnd 3f $ estimate
+cwphase0 phase0 gnd 2f $ estimate
+cwphase1 phase1 gnd 2f $ estimate
+cwphase2 phase2 gnd 2f $ estimate
+cwphase3 phase3 gnd 2f $ estimate
+cwselect0 select0 gnd 2f $ estimate
+cwselect1 select1 gnd 2f $ estimate
+cwselect2 select2 gnd 2f $ estimate
+cwselect3 select3 gnd 2f $ estimate
+cwemitter0 emitter0 gnd 1f $ estimate
+cwemitter1 emitter1 gnd 1f $ estimate
+cwemitter2 emitter2 gnd 1f $ estimate
+cwemitter3 emitter3 gnd 1f $ estimate
 .ends cml_mux4

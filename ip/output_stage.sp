@@ -2,8 +2,8 @@
 + tx_on padp padn vdd gnd
 
 * terminations
-xrtermp vdd padp gnd rsil w=6u l=38.2u
-xrtermn vdd padn gnd rsil w=6u l=38.2u
+xrtermp vdd padp gnd rsil w=10u l=64.56u
+xrtermn vdd padn gnd rsil w=10u l=64.56u
 cwirep padp gnd 15f
 cwiren padn gnd 15f
 
@@ -45,10 +45,12 @@ xqsbias vdd vdd cascode gnd npn13G2 Nx=10
 xrbias cascode gnd gnd rppd w=1u l=67u
 
 * tx_on to vdd levels
-xmidlen idle tx_on gnd gnd sg13_hv_nmos w=4u l=0.5u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
-xmidlep idle tx_on vdd vdd sg13_hv_pmos w=0.5u l=4u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
-xmrunn run idle gnd gnd sg13_hv_nmos w=1u l=0.5u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
-xmrunp run idle vdd vdd sg13_hv_pmos w=2u l=0.5u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+xmshiftn shift tx_on gnd gnd sg13_hv_nmos w=4u l=0.5u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
+xmshiftp shift tx_on vdd vdd sg13_hv_pmos w=1u l=1u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xmrunn run shift gnd gnd sg13_hv_nmos w=2u l=0.5u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+xmrunp run shift vdd vdd sg13_hv_pmos w=4u l=0.5u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
+xmidlen idle run gnd gnd sg13_hv_nmos w=2u l=0.5u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+xmidlep idle run vdd vdd sg13_hv_pmos w=4u l=0.5u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
 
 * main input copy
 xqsmaininput ibmain ibmain main_input_degen gnd npn13G2 Nx=1
@@ -61,10 +63,11 @@ xmmainfeed main_feed main_copy vdd vdd sg13_hv_pmos w=10u l=1u ng=1 m=20 as=3.4p
 
 * main master
 xqscmain main_feed cascode main_master gnd npn13G2 Nx=1
+xcmainhold main_feed gnd cap_cmim w=45u l=45u
 xqsmmain main_master main_master_base main_master_degen gnd npn13G2 Nx=1
 xrmmain main_master_degen gnd gnd rsil w=2u l=13u
 xqshmain cascode main_feed main_drive gnd npn13G2 Nx=1
-xrhmain main_drive gnd gnd rppd w=0.5u l=58u
+xrhmain main_drive gnd gnd rppd w=1u l=19u
 xmsmmain main_drive vdd main_master_base gnd sg13_hv_nmos w=2u l=0.5u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
 xmstmain main_drive run main_tail_base gnd sg13_hv_nmos w=2u l=0.5u ng=1 m=20 as=0.68p ad=0.68p ps=4.68u pd=4.68u
 xmoffmain main_tail_base idle gnd gnd sg13_hv_nmos w=2u l=0.5u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
@@ -80,10 +83,11 @@ xmpostfeed post_feed post_copy vdd vdd sg13_hv_pmos w=10u l=1u ng=1 m=20 as=3.4p
 
 * post master
 xqscpost post_feed cascode post_master gnd npn13G2 Nx=1
+xcposthold post_feed gnd cap_cmim w=45u l=45u
 xqsmpost post_master post_master_base post_master_degen gnd npn13G2 Nx=1
 xrmpost post_master_degen gnd gnd rsil w=2u l=13u
 xqshpost cascode post_feed post_drive gnd npn13G2 Nx=1
-xrhpost post_drive gnd gnd rppd w=0.5u l=58u
+xrhpost post_drive gnd gnd rppd w=1u l=19u
 xmsmpost post_drive vdd post_master_base gnd sg13_hv_nmos w=2u l=0.5u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
 xmstpost post_drive run post_tail_base gnd sg13_hv_nmos w=2u l=0.5u ng=1 m=10 as=0.68p ad=0.68p ps=4.68u pd=4.68u
 xmoffpost post_tail_base idle gnd gnd sg13_hv_nmos w=2u l=0.5u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
@@ -99,10 +103,11 @@ xmprefeed pre_feed pre_copy vdd vdd sg13_hv_pmos w=10u l=1u ng=1 m=20 as=3.4p ad
 
 * pre master
 xqscpre pre_feed cascode pre_master gnd npn13G2 Nx=1
+xcprehold pre_feed gnd cap_cmim w=45u l=45u
 xqsmpre pre_master pre_master_base pre_master_degen gnd npn13G2 Nx=1
 xrmpre pre_master_degen gnd gnd rsil w=2u l=13u
 xqshpre cascode pre_feed pre_drive gnd npn13G2 Nx=1
-xrhpre pre_drive gnd gnd rppd w=0.5u l=58u
+xrhpre pre_drive gnd gnd rppd w=1u l=19u
 xmsmpre pre_drive vdd pre_master_base gnd sg13_hv_nmos w=2u l=0.5u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
 xmstpre pre_drive run pre_tail_base gnd sg13_hv_nmos w=2u l=0.5u ng=1 m=5 as=0.68p ad=0.68p ps=4.68u pd=4.68u
 xmoffpre pre_tail_base idle gnd gnd sg13_hv_nmos w=2u l=0.5u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
@@ -111,18 +116,20 @@ xmoffpre pre_tail_base idle gnd gnd sg13_hv_nmos w=2u l=0.5u ng=1 as=0.68p ad=0.
 xmsinkin ibsink ibsink vdd vdd sg13_hv_pmos w=10u l=1u ng=1 m=2 as=3.4p ad=3.4p ps=20.68u pd=20.68u
 xmsinkfeed sink_feed ibsink vdd vdd sg13_hv_pmos w=10u l=1u ng=1 m=25 as=3.4p ad=3.4p ps=20.68u pd=20.68u
 xqscsink sink_feed cascode sink_master gnd npn13G2 Nx=1
+xcsinkhold sink_feed gnd cap_cmim w=45u l=45u
 xqsmsink sink_master sink_base sink_master_degen gnd npn13G2 Nx=1
 xrmsink sink_master_degen gnd gnd rsil w=2u l=13u
 xqshsink cascode sink_feed sink_base gnd npn13G2 Nx=1
-xrhsink sink_base gnd gnd rppd w=0.5u l=58u
+xrhsink sink_base gnd gnd rppd w=1u l=19u
 
 * keeper master
 xmkeepfeed keep_feed ibkeep vdd vdd sg13_hv_pmos w=2u l=1u ng=1 m=160 as=0.68p ad=0.68p ps=4.68u pd=4.68u
 xqsckeep keep_feed cascode keep_master gnd npn13G2 Nx=1
+xckeephold keep_feed gnd cap_cmim w=45u l=45u
 xqsmkeep keep_master keep_master_base keep_master_degen gnd npn13G2 Nx=1
 xrmkeep keep_master_degen gnd gnd rsil w=2u l=13u
 xqshkeep cascode keep_feed keep_drive gnd npn13G2 Nx=1
-xrhkeep keep_drive gnd gnd rppd w=0.5u l=58u
+xrhkeep keep_drive gnd gnd rppd w=1u l=19u
 xmsmkeep keep_drive vdd keep_master_base gnd sg13_hv_nmos w=2u l=0.5u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
 xmstkeep keep_drive idle keep_base gnd sg13_hv_nmos w=2u l=0.5u ng=1 m=20 as=0.68p ad=0.68p ps=4.68u pd=4.68u
 xmoffkeep keep_base run gnd gnd sg13_hv_nmos w=2u l=0.5u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u

@@ -2,11 +2,9 @@
 
 import os
 import pathlib
-import shutil
-import subprocess
 
 from . import prbs
-from .spice import ROOT, SimulationError, corner
+from .spice import SimulationError, corner
 
 UI = 100e-12
 CLOCK_PERIOD = 4 * UI
@@ -28,7 +26,12 @@ def conditions(corner_name):
 
 
 def supplies():
-    return "vvdd vdd 0 {vdd}\nvvddl vddl 0 {vddl}\n"
+    """Both supplies through a small source resistance into a bypass capacitor.
+
+    An ideal source straight on vddl stalled the time step as 32 flip-flops switched
+    together; the resistance and bypass are what a real supply has anyway."""
+    return ("vvdd vddsource 0 {vdd}\nrvdd vddsource vdd 0.02\ncvdd vdd 0 1n\n"
+            "vvddl vddlsource 0 {vddl}\nrvddl vddlsource vddl 0.1\ncvddl vddl 0 100p\n")
 
 
 def clocks(vdd, start=50e-12, edge=25e-12, swing=0.8):
@@ -45,8 +48,11 @@ def clocks(vdd, start=50e-12, edge=25e-12, swing=0.8):
     return "\n".join(lines) + "\n"
 
 
-def reference_current(start=0.2e-9, rise=0.5e-9):
-    """100 uA with a 10 Mohm source resistance and a real turn-on edge."""
+def reference_current(start=0.2e-9, rise=0.5e-9, steady=False):
+    """100 uA with a 10 Mohm source resistance and a real turn-on edge, or already on
+    where only operating points are taken."""
+    if steady:
+        return "iiref vdd iref dc 100u\nriref vdd iref 10meg\n"
     return (f"iiref vdd iref pwl(0 0 {start:.4g} 0 {start + rise:.4g} 100u)\n"
             "riref vdd iref 10meg\n")
 
@@ -57,12 +63,13 @@ def code_sources(prefix, value, bits, vddl):
     return "".join(f"v{prefix}{k} {prefix}{k} 0 {vddl if (value >> k) & 1 else 0}\n" for k in range(bits))
 
 
-def far_end(vdd, near=("padp", "padn"), far=("farp", "farn"), rx=("rxp", "rxn")):
+def far_end(vdd, near=("padp", "padn"), far=("farp", "farn"), rx=("rxp", "rxn"), balanced=True):
     """Channel, a pad cell per side on the receiver's own supply, coupling and terminations.
 
-    The coupling capacitors start balanced: both far pads are held at the expected pad
+    Balanced, the coupling capacitors start equal: both far pads are held at the expected pad
     common mode while the operating point is found."""
     level = vdd - 0.5
+    hold = f".ic v({far[0]})={level:.4f} v({far[1]})={level:.4f}\n" if balanced else ""
     return (
         f"xchannel {near[0]} {near[1]} {far[0]} {far[1]} 0 channel\n"
         "vvddrx vddrx 0 {vdd}\n"
@@ -72,36 +79,42 @@ def far_end(vdd, near=("padp", "padn"), far=("farp", "farn"), rx=("rxp", "rxn"))
         f"ccouplen {far[1]} {rx[1]} {FAR_END_COUPLING}\n"
         f"rtermp {rx[0]} 0 50\n"
         f"rtermn {rx[1]} 0 50\n"
-        f".ic v({far[0]})={level:.4f} v({far[1]})={level:.4f}\n"
+        + hold
     )
 
 
 def word_source(folder, word_list, vddl, clock="clk_ser", prefix="d"):
-    """The launch flip-flops' data from a co-simulated word source clocked by clk_ser."""
+    """The launch flip-flops' data from a digital state machine clocked by clk_ser.
+
+    Each state holds one ser_data word and moves to the next on a rising clock edge; the word
+    appears half a clock period after the edge, so the flip-flops see it settled at the next edge."""
     folder = pathlib.Path(folder)
-    if len(word_list) != 127:
-        raise SimulationError("the word source takes exactly 127 words")
-    (folder / "words.hex").write_text("".join(f"{w:08x}\n" for w in word_list))
-    if shutil.which("iverilog") is None:
-        raise SimulationError("iverilog is not on PATH")
-    source = ROOT / "benches" / "word_source.sv"
-    proc = subprocess.run(["iverilog", "-g2012", "-o", str(folder / "word_source.vvp"), str(source)],
-                          capture_output=True, text=True)
-    if proc.returncode != 0:
-        raise SimulationError(f"iverilog failed on {source}: {proc.stderr.strip()}")
+    if not word_list:
+        raise SimulationError("the word source needs at least one word")
+    lines = []
+    for state, word in enumerate(word_list):
+        levels = " ".join("1s" if (word >> n) & 1 else "0s" for n in reversed(range(32)))
+        following = (state + 1) % len(word_list)
+        for held in (0, 1):
+            lines.append(f"{state} {levels} {held} -> {following}")
+    (folder / "words.state").write_text("\n".join(lines) + "\n")
     digital = " ".join(f"w{n}" for n in reversed(range(32)))
     analog = " ".join(f"dd{n}" for n in reversed(range(32)))
     threshold = vddl / 2
-    lines = [
-        f"aclock [{clock}] [dclock] clockbridge",
-        f".model clockbridge adc_bridge(in_low={threshold:.4f} in_high={threshold:.4f} rise_delay=1p fall_delay=1p)",
-        f"awords [dclock] [{digital}] wordsource",
-        '.model wordsource d_cosim(simulation="ivlng" sim_args=["word_source.vvp"] delay=1p)',
+    bridge = f"adc_bridge(in_low={threshold:.4f} in_high={threshold:.4f} rise_delay=1p fall_delay=1p)"
+    out = [
+        "vwordlow wordlow 0 0",
+        "alow [wordlow wordlow] [dhold dreset] wordbridge",
+        f"aclock [{clock}] [dclock] wordbridge",
+        f".model wordbridge {bridge}",
+        f"awords [dhold] dclock dreset [{digital}] wordsource",
+        f'.model wordsource d_state(clk_delay={WORD_PERIOD / 2:.4g} reset_delay=1n state_file="words.state" '
+        "reset_state=0)",
         f"adata [{digital}] [{analog}] databridge",
         f".model databridge dac_bridge(out_low=0 out_high={vddl:.4f} t_rise=50p t_fall=50p)",
     ]
-    lines += [f"rdata{n} dd{n} {prefix}{n} 1k" for n in range(32)]
-    return "\n".join(lines) + "\n"
+    out += [f"rdata{n} dd{n} {prefix}{n} 1k" for n in range(32)]
+    return "\n".join(out) + "\n"
 
 
 def prbs_words():

@@ -2,6 +2,7 @@
 
 import argparse
 import os
+import re
 import pathlib
 import shutil
 import subprocess
@@ -190,8 +191,8 @@ def _is_error(line):
     low = line.lower()
     if low.startswith("warning") or "no error" in low:
         return False
-    return (low.startswith("error") or "fatal" in low or "could not find" in low
-            or "unknown subckt" in low or "measure .* failed" in low
+    return ((re.match(r"error\b", low) is not None and re.match(r"errors?\s*=", low) is None) or "fatal" in low or "could not find" in low
+            or "unknown subckt" in low or re.search(r"meas\w* .*failed", low) is not None
             or "timestep too small" in low or "singular matrix" in low)
 
 

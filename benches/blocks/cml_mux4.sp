@@ -1,9 +1,11 @@
 cml_mux4 unit bench
+* the load and the bias reference run from their own source, so i(vvdd) is the block's alone
 vvdd vdd 0 {vdd}
+vaux aux 0 {vdd}
 
 * tail bias, one unit sink fed from an ideal reference
 iref aux bias 100u
-xmref bias bias 0 0 sg13_lv_nmos w=4u l=0.5u as=1.36p ad=1.36p ps=8.68u pd=8.68u
+xmref bias bias 0 0 sg13_lv_nmos w=4u l=0.5u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
 
 * quadrature clocks, 2.5 GHz, through 50 ohm
 vcip sip 0 pulse({vdd-0.3} {vdd} 85p 30p 30p 170p 400p)
@@ -35,17 +37,15 @@ rd3n s3n d3n 50
 
 xdut d0p d0n d1p d1n d2p d2n d3p d3n ckip ckin ckqp ckqn outp outn bias vdd 0 cml_mux4
 
-* predriver stand-in
-vaux aux 0 {vdd}
-xqpp aux outp prep 0 npn13G2 Nx=4
-xqpn aux outn pren 0 npn13G2 Nx=4
-xrpp prep 0 0 rppd w=4u l=8u
-xrpn pren 0 0 rppd w=4u l=8u
-cpp prep 0 200f
-cpn pren 0 200f
-* the followers show about 9 fF, so these make up the 30 fF per side of the real predriver
-cbp outp 0 21f
-cbn outn 0 21f
+* load, the predriver driving a stand-in of the main output pair with a full 24 mA tail
+xpre outp outn prep pren bias aux 0 predriver
+xqmainp colp prep maintail 0 npn13G2 Nx=8
+xqmainn coln pren maintail 0 npn13G2 Nx=8
+imain maintail 0 24m
+rcolp aux colp 24
+rcoln aux coln 24
+ccolp colp 0 340f
+ccoln coln 0 340f
 
 .control
 tran 1p 13800p 0 1p
@@ -54,56 +54,50 @@ meas tran vsupply avg v(vdd) from=900p to=13800p
 let supply_ma = -ivdd*1e3
 let power_mw = supply_ma*vsupply
 
-* device limits
-let vce_data = vecmin(v(outp) - v(xdut.emitter0))
-let vce_data = min(vce_data, vecmin(v(outn) - v(xdut.emitter0)))
-let vce_data = min(vce_data, vecmin(v(outp) - v(xdut.emitter1)))
-let vce_data = min(vce_data, vecmin(v(outn) - v(xdut.emitter1)))
-let vce_data = min(vce_data, vecmin(v(outp) - v(xdut.emitter2)))
-let vce_data = min(vce_data, vecmin(v(outn) - v(xdut.emitter2)))
-let vce_data = min(vce_data, vecmin(v(outp) - v(xdut.emitter3)))
-let vce_data = min(vce_data, vecmin(v(outn) - v(xdut.emitter3)))
-
-
-
-
-
-
-
-
-let data_vce_min_mv = vce_data*1e3
-let vce_sel = vecmin(v(xdut.emitter0) - v(xdut.tail))
-let vce_sel = min(vce_sel, vecmin(v(xdut.emitter1) - v(xdut.tail)))
-let vce_sel = min(vce_sel, vecmin(v(xdut.emitter2) - v(xdut.tail)))
-let vce_sel = min(vce_sel, vecmin(v(xdut.emitter3) - v(xdut.tail)))
-let select_vce_min_mv = vce_sel*1e3
-let vce_comb = vecmin(v(xdut.phase0) - v(xdut.itail))
-let vce_comb = min(vce_comb, vecmin(v(xdut.phase0) - v(xdut.qtail)))
-let vce_comb = min(vce_comb, vecmin(v(xdut.phase1) - v(xdut.itail)))
-let vce_comb = min(vce_comb, vecmin(v(xdut.phase1) - v(xdut.qtail)))
-let vce_comb = min(vce_comb, vecmin(v(xdut.phase2) - v(xdut.itail)))
-let vce_comb = min(vce_comb, vecmin(v(xdut.phase2) - v(xdut.qtail)))
-let vce_comb = min(vce_comb, vecmin(v(xdut.phase3) - v(xdut.itail)))
-let vce_comb = min(vce_comb, vecmin(v(xdut.phase3) - v(xdut.qtail)))
-let combiner_vce_min_mv = vce_comb*1e3
-let tail_min_mv = vecmin(v(xdut.tail))*1e3
-let itail_ma = vecmax(v(xdut.temit))/87*1e3
-print itail_ma
-let tail_max_mv = vecmax(v(xdut.tail))*1e3
-let shift_min_mv = min(vecmin(v(xdut.ishift)), vecmin(v(xdut.qshift)))*1e3
-let shift_max_mv = max(vecmax(v(xdut.ishift)), vecmax(v(xdut.qshift)))*1e3
+* device limits over the whole run
+let vce = vecmin(v(outp) - v(xdut.emitter0))
+let vcemax = vecmax(v(outp) - v(xdut.emitter0))
+let vcesteer = 10
+let vcefollow = 10
+let vcecomb = 10
+let vcecombmax = 0
+foreach k 0 1 2 3
+  let vce = min(vce, vecmin(v(outp) - v(xdut.emitter$k)))
+  let vce = min(vce, vecmin(v(outn) - v(xdut.emitter$k)))
+  let vcemax = max(vcemax, vecmax(v(outp) - v(xdut.emitter$k)))
+  let vcemax = max(vcemax, vecmax(v(outn) - v(xdut.emitter$k)))
+  let vcesteer = min(vcesteer, vecmin(v(xdut.emitter$k) - v(xdut.tail)))
+  let vcefollow = min(vcefollow, vecmin(v(vdd) - v(xdut.select$k)))
+  let vcecomb = min(vcecomb, vecmin(v(xdut.phase$k) - v(xdut.common_i)))
+  let vcecomb = min(vcecomb, vecmin(v(xdut.phase$k) - v(xdut.common_q)))
+  let vcecombmax = max(vcecombmax, vecmax(v(xdut.phase$k) - v(xdut.common_i)))
+  let vcecombmax = max(vcecombmax, vecmax(v(xdut.phase$k) - v(xdut.common_q)))
+end
+let data_vce_min_mv = vce*1e3
+let data_vce_max_mv = vcemax*1e3
+let steer_vce_min_mv = vcesteer*1e3
+let follower_vce_min_mv = vcefollow*1e3
+let combiner_vce_min_mv = vcecomb*1e3
+let combiner_vce_max_mv = vcecombmax*1e3
+let tail_sink_vce_min_mv = vecmin(v(xdut.tail) - v(xdut.tail_emitter))*1e3
+let tail_sink_vce_max_mv = vecmax(v(xdut.tail) - v(xdut.tail_emitter))*1e3
+let unit_drain_min_mv = min(vecmin(v(xdut.sink_i)), vecmin(v(xdut.sink_q)))*1e3
+let unit_drain_max_mv = max(max(vecmax(v(xdut.sink_i)), vecmax(v(xdut.sink_q))), vecmax(v(xdut.reference)))*1e3
 print supply_ma power_mw
-print data_vce_min_mv select_vce_min_mv combiner_vce_min_mv tail_min_mv tail_max_mv shift_min_mv shift_max_mv
+print data_vce_min_mv data_vce_max_mv steer_vce_min_mv follower_vce_min_mv combiner_vce_min_mv combiner_vce_max_mv
+print tail_sink_vce_min_mv tail_sink_vce_max_mv unit_drain_min_mv unit_drain_max_mv
 
 * output on a 1 ps grid, bit b opens at first + 100 b
 linearize v(outp) v(outn)
 let vd = v(outp) - v(outn)
 let vp = v(outp)
+* expected serial bits, prbs7, bit 0 opens at first
 compose expect values 0 0 0 0 0 1 0 0 0 0 0 1 1 0 0 0 0 1 0 1 0 0 0 1 1 1 1 0 0 1 0 0 0 1 0 1 1 0 0 1 1 1 0 1 0 1 0 0 1 1 1 1 1 0 1 0 0 0 0 1 1 1 0 0 0 1 0 0 1 0 0 1 1 0 1 1 0 1 0 1 1 0 1 1 1 1 0 1 1 0 0 0 1 1 0 1 0 0 1 0 1 1 1 0 1 1 1 0 0 1 1 0 0 1 0 1 0 1 0 1 1 1 1 1 1 1 0 0
 let bits = length(expect)
 let first = 900
 
 * zero crossings at slot boundaries
+let missed_edges = 0
 let offsum = vector(4)*0
 let offcnt = vector(4)*0
 let offmin = 1e3
@@ -135,6 +129,9 @@ while b < bits
       let j = j + 1
       let n = n + 1
     end
+    if found < 0.5
+      let missed_edges = missed_edges + 1
+    end
   end
   let b = b + 1
 end
@@ -146,7 +143,7 @@ let slot1_ps = 100 + offmean[2] - offmean[1]
 let slot2_ps = 100 + offmean[3] - offmean[2]
 let slot3_ps = 100 + offmean[0] - offmean[3]
 
-* levels and wrong_bits at the eye centres
+* levels and wrong bits at the eye centres
 let sample = vector(bits)*0
 let sample_p = vector(bits)*0
 let b = 0
@@ -184,6 +181,7 @@ while b < bits
 end
 let eye_height_mv = (high_min - low_max)*1e3
 let swing_mv = (high_sum/ones - low_sum/(bits - ones))*1e3
+let high_below_vdd_mv = (tran1.vsupply - high_sum/ones)*1e3
 let amplitude = mean(abs(sample))
 
 * 10 to 90 % edges and glitches between equal bits
@@ -219,6 +217,12 @@ while b < bits
       let j = j + 1
       let n = n + 1
     end
+    if t10 < 0.5
+      let missed_edges = missed_edges + 1
+    end
+    if t90 < 0.5
+      let missed_edges = missed_edges + 1
+    end
     if sense > 0
       let rise_ps = max(rise_ps, t90 - t10)
     else
@@ -240,6 +244,6 @@ end
 let glitch_mv = glitch*1e3
 let glitch_pct = glitch/amplitude*100
 
-print bits wrong_bits eye_height_mv eye_width_ps swing_mv delay_ps
+print bits wrong_bits missed_edges eye_height_mv eye_width_ps swing_mv high_below_vdd_mv delay_ps
 print slot0_ps slot1_ps slot2_ps slot3_ps rise_ps fall_ps glitch_mv glitch_pct
 .endc

@@ -1,0 +1,182 @@
+"""The calibration path in one ngspice session: square pattern, stepped codes, comparator decisions."""
+
+import numpy as np
+
+from . import bench, calibrate, measure, shared, spice
+
+DRIVER_CELLS = ["predriver", "output_stage", "pad", "current_dac", "tap_bias", "bias", "bandgap",
+                "reference", "peak_detector", "cm_detector", "sense_select", "comparator"]
+RUN = 32
+PATTERN = 2 * RUN * bench.UI
+START = 0.2e-9
+EDGE = 25e-12
+SWING_PERIODS = 4
+COMMON_PERIODS = 2
+MEASURE_PERIODS = 4
+CLOCK_PHASE = 0.9 * RUN * bench.UI
+SINK_INITIAL = 320
+PROBES = {"peakp": "xdriver.peakp", "peakn": "xdriver.peakn", "cm": "xdriver.vcm",
+          "thrpk": "xdriver.thrpk", "thrcm": "xdriver.thrcm"}
+REPEAT_TOLERANCE = 50e-6
+
+
+def pattern_source(name, plus, minus, vdd, periods):
+    """Square pattern of RUN ones and RUN zeros from a 100 ohm CML source; both sides start at
+    the mid level, so the operating point finds the output balanced and the far end uncharged."""
+    mid, high, low = vdd - 0.15, vdd, vdd - 0.3
+    points_p = [(0.0, mid), (START, mid)]
+    points_n = [(0.0, mid), (START, mid)]
+    level = True
+    for k in range(2 * periods + 1):
+        t = START + k * RUN * bench.UI
+        p, n = (high, low) if level else (low, high)
+        points_p.append((t + EDGE, p))
+        points_n.append((t + EDGE, n))
+        points_p.append((t + RUN * bench.UI, p))
+        points_n.append((t + RUN * bench.UI, n))
+        level = not level
+    def pwl(points):
+        return " ".join(f"{t:.6g} {v:.4f}" for t, v in points)
+    return (f"v{name}p src{name}p 0 pwl({pwl(points_p)})\n"
+            f"v{name}n src{name}n 0 pwl({pwl(points_n)})\n"
+            f"r{name}p src{name}p {plus} 100\n"
+            f"r{name}n src{name}n {minus} 100\n")
+
+
+def static_cml(name, plus, minus, vdd):
+    return (f"v{name}p src{name}p 0 {vdd:.4f}\nv{name}n src{name}n 0 {vdd - 0.3:.4f}\n"
+            f"r{name}p src{name}p {plus} 100\nr{name}n src{name}n {minus} 100\n")
+
+
+def comparator_clock(vddl):
+    width = 0.5e-9
+    return (f"vcmpclk cmpclk 0 pulse(0 {vddl:.4f} {START + CLOCK_PHASE:.6g} 20p 20p "
+            f"{width:.4g} {PATTERN:.6g})\n")
+
+
+def deck(corner, netlist_text):
+    vdd, vddl = bench.conditions(corner)
+    periods = max(SWING_PERIODS, MEASURE_PERIODS, COMMON_PERIODS)
+    mods = " ".join(f"mod{k}" for k in range(10))
+    sinks = " ".join(f"sink{k}" for k in range(10))
+    body = [
+        bench.supplies(),
+        bench.reference_current(),
+        "von on 0 {vddl}\nvtxon tx_on 0 {vddl}\n",
+        bench.code_sources("mod", 0, 10, vddl),
+        bench.code_sources("sink", 0, 10, vddl),
+        bench.code_sources("pre", 0, 3, vddl),
+        bench.code_sources("post", 0, 4, vddl),
+        "vsel0 sel0 0 0\nvsel1 sel1 0 0\nvswap swap 0 0\n",
+        pattern_source("main", "mainp", "mainn", vdd, periods),
+        static_cml("pre", "prep", "pren", vdd),
+        static_cml("post", "postp", "postn", vdd),
+        comparator_clock(vddl),
+        "xdriver prep pren mainp mainn postp postn iref on tx_on",
+        f"+ {mods}",
+        f"+ {sinks}",
+        "+ pre0 pre1 pre2 post0 post1 post2 post3 sel0 sel1 swap cmpclk cmpout padp padn vtail vdd vddl 0 driver",
+        bench.far_end(vdd, balanced=False),
+        ".save v(cmpout) v(padp) v(padn) " + " ".join(f"v({node})" for node in PROBES.values()),
+    ]
+    parts = [f"smitx calibration at {corner}", spice.corner_header(corner), netlist_text,
+             (spice.ROOT / "ip" / "levels" / "driver.sp").read_text(),
+             (spice.ROOT / "channel" / "ladder.sp").read_text(), "\n".join(body), ".end"]
+    return "\n".join(parts) + "\n"
+
+
+class CalibrationBench:
+    def __init__(self, corner, folder, netlist_text):
+        self.corner = corner
+        self.vdd, self.vddl = bench.conditions(corner)
+        self.folder = folder
+        self.session = shared.Session(folder)
+        self.session.load(deck(corner, netlist_text))
+        self.results = {}
+
+    def _set(self, prefix, value, bits):
+        for k in range(bits):
+            level = self.vddl if (value >> k) & 1 else 0.0
+            self.session.command(f"alter v{prefix}{k} dc={level}")
+
+    def run(self, select, swap, modulation, sink, periods):
+        if not (0 <= modulation < 1024 and 0 <= sink < 1024 and select in (0, 1, 2, 3) and swap in (0, 1)):
+            raise spice.SimulationError(f"a trial out of range: {(select, swap, modulation, sink)}")
+        self._set("mod", modulation, 10)
+        self._set("sink", sink, 10)
+        self._set("sel", select, 2)
+        self.session.command(f"alter vswap dc={self.vddl if swap else 0}")
+        stop = START + periods * PATTERN
+        self.session.command(f"tran 2p {stop:.6g}")
+        data = {"time": self.session.vector("time")}
+        for name in ["cmpout", "padp", "padn"]:
+            data[name] = self.session.vector(name)
+        for key, node in PROBES.items():
+            data[key] = self.session.vector(node)
+        self.session.command("destroy all")
+        return data
+
+    def decide(self, select, swap, modulation, sink):
+        periods = SWING_PERIODS if select in (0, 1) else COMMON_PERIODS
+        data = self.run(select, swap, modulation, sink, periods)
+        t = data["time"]
+        last = START + (periods - 1) * PATTERN + CLOCK_PHASE
+        decision = int(measure.sample(t, data["cmpout"], last + 0.4e-9) > self.vddl / 2)
+        earlier = int(measure.sample(t, data["cmpout"], last - PATTERN + 0.4e-9) > self.vddl / 2)
+        probes = {key: float(measure.sample(t, data[key], last)) for key in PROBES}
+        self.results[(select, swap, modulation, sink)] = (decision, earlier, probes)
+        return decision
+
+    def measure_codes(self, modulation, sink):
+        data = self.run(0, 0, modulation, sink, MEASURE_PERIODS)
+        t = data["time"]
+        diff = data["padp"] - data["padn"]
+        begin = START + (MEASURE_PERIODS - 2) * PATTERN
+        first = crossing(t, diff, begin - 0.5 * RUN * bench.UI)
+        swing = measure.swing(t, data["padp"], data["padn"], first, bench.UI, RUN, 1)
+        common = measure.mean_over(t, (data["padp"] + data["padn"]) / 2, first, first + PATTERN)
+        return swing, common - (self.vdd - 0.5)
+
+    def repeat(self, key):
+        """The first trial again, after the others: decision and detector voltages must not move."""
+        decision, _, probes = self.results[key]
+        again = self.decide(*key)
+        _, _, probes_again = self.results[key]
+        worst = max(abs(probes[name] - probes_again[name]) for name in PROBES)
+        if again != decision or worst > REPEAT_TOLERANCE:
+            raise spice.SimulationError(f"trial {key} repeated gave decision {again} (first {decision}) and "
+                                        f"detectors {worst * 1e3:.3f} mV apart")
+        return worst
+
+
+def crossing(t, v, after):
+    """First rising zero crossing of v after a time."""
+    t = np.asarray(t)
+    v = np.asarray(v)
+    index = np.nonzero((t[:-1] >= after) & (v[:-1] <= 0) & (v[1:] > 0))[0]
+    if index.size == 0:
+        raise measure.MeasureError("the pad pattern has no rising crossing where one was expected")
+    k = index[0]
+    return float(t[k] + (t[k + 1] - t[k]) * (-v[k]) / (v[k + 1] - v[k]))
+
+
+def calibrate_corner(corner, folder, netlist_text):
+    """Runs the search and the final measurement; returns figures and the chosen codes."""
+    cal = CalibrationBench(corner, folder, netlist_text)
+    modulation, sink, failed, order = calibrate.search(cal.decide, folder / "replay", SINK_INITIAL)
+    if not order:
+        raise spice.SimulationError("the calibration asked for no trial")
+    repeat_delta = cal.repeat(order[0][0])
+    swing, cm_error = cal.measure_codes(modulation, sink)
+    unstable = sum(1 for decision, earlier, _ in cal.results.values() if decision != earlier)
+    figures = {
+        "swing_mvppd": swing * 1e3,
+        "cm_error_mv": cm_error * 1e3,
+        "modulation_code": modulation,
+        "sink_code": sink,
+        "calibration_failed": int(failed),
+        "trials": len(order),
+        "unsettled_decisions": unstable,
+        "repeat_delta_uv": repeat_delta * 1e6,
+    }
+    return figures, (modulation, sink)
