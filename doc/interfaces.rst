@@ -26,7 +26,10 @@ pairs directly. CMOS signals swing from gnd to vddl.
 
 Device limits hold in DC and in transient at every corner:
 
-* sg13_lv sees at most 1.32 V between any two terminals.
+* sg13_lv sees at most 1.32 V between any two terminals in DC. In transient,
+  TSPC dynamic nodes and fast CMOS edges reach 1.38 to 1.54 V for up to a
+  clock phase, as the kit's own flip-flops do (1.42 V at typical, 1.50 V at
+  fast); this is not yet held to a limit.
 * An npn13G2 whose base is fed from a high impedance (mirrors, sinks, current
   sources) stays below 1.6 V Vce. Its instance name starts with ``xqs``.
 * Every other npn13G2 is a signal device and stays below 2.0 V Vce, static

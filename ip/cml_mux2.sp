@@ -8,11 +8,13 @@ xrfn ckfn gnd gnd rppd w=1u l=15u $ 3.9 kohm pull-down
 cfp ckfp gnd 10f $ estimate, clock route to six pairs
 cfn ckfn gnd 10f $ estimate, clock route to six pairs
 
-* Every latch and the selector carry a bleed on the emitter node of the idle pair.
-* Left floating, that node rises toward the base level, so the idle devices fall
-* below 0.4 V Vce and dump charge into the outputs at the next clock edge.
-* The level shift resistors at the top of the loads hold the same 0.4 V Vce at
-* the hot corner where an input comes from a stage with a lower common mode.
+* The degenerated clock pairs leak a few uA into the idle pair, so no device is
+* fully off. A bleed on each pair emitter raises that to 10 to 20 uA and holds
+* the idle node a few Vt from the running one. The idle devices then keep 0.4 V
+* Vce at the hot corner, and the node dumps little charge into the outputs at
+* the next edge. The loads of each latch hang from a shift resistor, 70 mV in
+* the first rank and 95 mV in the last, so that no device sees its base more
+* than about 0.2 V above its collector.
 
 * master a, transparent while ck high
 xrmac vdd mac gnd rppd w=1u l=1.11u $ 70 mV shift at 0.2 mA
@@ -29,6 +31,8 @@ xrma6 mae6 mas gnd rppd w=1u l=2.66u $ 150 mV degeneration, tail headroom at hot
 xrmat mat mas gnd rppd w=0.5u l=86u $ 45 kohm, about 20 uA bleed
 xrmah mah mas gnd rppd w=0.5u l=86u $ 45 kohm, about 20 uA bleed
 xmma mas bias gnd gnd sg13_lv_nmos w=4u l=0.5u m=2 as=1.36p ad=1.36p ps=8.68u pd=8.68u $ two units
+cmap map gnd 4f $ estimate, route to slave a
+cman man gnd 4f $ estimate, route to slave a
 
 * slave a, transparent while ck low
 xrsac vdd sac gnd rppd w=1u l=0.99u $ 95 mV shift at 0.3 mA
@@ -45,6 +49,8 @@ xrsa6 sae6 sas gnd rppd w=1u l=1.69u $ 150 mV degeneration, tail headroom at hot
 xrsat sat sas gnd rppd w=0.5u l=86u $ 45 kohm, about 20 uA bleed
 xrsah sah sas gnd rppd w=0.5u l=86u $ 45 kohm, about 20 uA bleed
 xmsa sas bias gnd gnd sg13_lv_nmos w=4u l=0.5u m=3 as=1.36p ad=1.36p ps=8.68u pd=8.68u $ three units
+csap sap gnd 4f $ estimate, route to the selector
+csan san gnd 4f $ estimate, route to the selector
 
 * master b, transparent while ck high
 xrmbc vdd mbc gnd rppd w=1u l=1.11u $ 70 mV shift at 0.2 mA
@@ -61,6 +67,8 @@ xrmb6 mbe6 mbs gnd rppd w=1u l=2.66u $ 150 mV degeneration, tail headroom at hot
 xrmbt mbt mbs gnd rppd w=0.5u l=86u $ 45 kohm, about 20 uA bleed
 xrmbh mbh mbs gnd rppd w=0.5u l=86u $ 45 kohm, about 20 uA bleed
 xmmb mbs bias gnd gnd sg13_lv_nmos w=4u l=0.5u m=2 as=1.36p ad=1.36p ps=8.68u pd=8.68u $ two units
+cmbp mbp gnd 4f $ estimate, route to slave b
+cmbn mbn gnd 4f $ estimate, route to slave b
 
 * slave b, transparent while ck low
 xrsbc vdd sbc gnd rppd w=1u l=1.11u $ 70 mV shift at 0.2 mA
@@ -77,6 +85,8 @@ xrsb6 sbe6 sbs gnd rppd w=1u l=2.66u $ 150 mV degeneration, tail headroom at hot
 xrsbt sbt sbs gnd rppd w=0.5u l=86u $ 45 kohm, about 20 uA bleed
 xrsbh sbh sbs gnd rppd w=0.5u l=86u $ 45 kohm, about 20 uA bleed
 xmsb sbs bias gnd gnd sg13_lv_nmos w=4u l=0.5u m=2 as=1.36p ad=1.36p ps=8.68u pd=8.68u $ two units
+csbp sbp gnd 4f $ estimate, route to the delay latch
+csbn sbn gnd 4f $ estimate, route to the delay latch
 
 * delay latch b, transparent while ck high
 xrdbc vdd dbc gnd rppd w=1u l=0.99u $ 95 mV shift at 0.3 mA
@@ -93,10 +103,13 @@ xrdb6 dbe6 dbs gnd rppd w=1u l=1.69u $ 150 mV degeneration, tail headroom at hot
 xrdbt dbt dbs gnd rppd w=0.5u l=86u $ 45 kohm, about 20 uA bleed
 xrdbh dbh dbs gnd rppd w=0.5u l=86u $ 45 kohm, about 20 uA bleed
 xmdb dbs bias gnd gnd sg13_lv_nmos w=4u l=0.5u m=3 as=1.36p ad=1.36p ps=8.68u pd=8.68u $ three units
+cdbp dbp gnd 4f $ estimate, route to the selector
+cdbn dbn gnd 4f $ estimate, route to the selector
 
 * selector, a while ck high
 * The clock pair is degenerated so that its common emitter dips less at the
-* clock crossing; that dip, charging the sink drain, is the main glitch source.
+* crossing. The charge that dip draws from the sink drains is missing from the
+* output and was the largest glitch source.
 xrop vdd outp gnd rppd w=1u l=1.81u $ 530 ohm, 0.3 V swing at 0.56 mA
 xron vdd outn gnd rppd w=1u l=1.81u $ 530 ohm, 0.3 V swing at 0.56 mA
 xqxa1 outn sap xa gnd npn13G2 Nx=1 $ 0.6 mA, smallest device
@@ -105,8 +118,8 @@ xqxb1 outn dbp xb gnd npn13G2 Nx=1 $ 0.6 mA, smallest device
 xqxb2 outp dbn xb gnd npn13G2 Nx=1 $ 0.6 mA, smallest device
 xqxa xa ckfp xea gnd npn13G2 Nx=1 $ 0.6 mA, smallest device
 xqxb xb ckfn xeb gnd npn13G2 Nx=1 $ 0.6 mA, smallest device
-xrxa xea xs gnd rppd w=1u l=0.85u $ 170 mV degeneration
-xrxb xeb xs gnd rppd w=1u l=0.85u $ 170 mV degeneration
+xrxa xea xs gnd rppd w=1u l=0.9u $ 180 mV degeneration
+xrxb xeb xs gnd rppd w=1u l=0.9u $ 180 mV degeneration
 xrxab xa xb gnd rppd w=0.5u l=22u $ 11.5 kohm, about 12 uA through the idle pair
 xmx xs bias gnd gnd sg13_lv_nmos w=4u l=0.5u m=6 as=1.36p ad=1.36p ps=8.68u pd=8.68u $ six units
 cop outp gnd 20f $ estimate, route to the retimer input

@@ -15,6 +15,9 @@ xqpren padn pren pre_emitter gnd npn13G2 Nx=2
 xqpostp padp postp post_emitter gnd npn13G2 Nx=4
 xqpostn padn postn post_emitter gnd npn13G2 Nx=4
 cwiremain main_emitter gnd 10f
+xrbleedmain main_emitter gnd gnd rhigh w=0.5u l=127u
+xrbleedpre pre_emitter gnd gnd rhigh w=0.5u l=127u
+xrbleedpost post_emitter gnd gnd rhigh w=0.5u l=127u
 cwirepre pre_emitter gnd 5f
 cwirepost post_emitter gnd 5f
 
@@ -40,9 +43,10 @@ xqskeepn sink_top_n keep_base keep_degen_n gnd npn13G2 Nx=10
 xrskeepp keep_degen_p gnd gnd rsil w=2u l=13u m=10
 xrskeepn keep_degen_n gnd gnd rsil w=2u l=13u m=10
 
-* cascode bias, one vbe below vdd
+* cascode bias and helper supply, one vbe below vdd
 xqsbias vdd vdd cascode gnd npn13G2 Nx=10
-xrbias cascode gnd gnd rppd w=1u l=67u
+xrbias cascode gnd gnd rhigh w=0.5u l=30u
+xqssupply vdd vdd helper_supply gnd npn13G2 Nx=10
 
 * tx_on to vdd levels
 xmshiftn shift tx_on gnd gnd sg13_hv_nmos w=4u l=0.5u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
@@ -66,7 +70,7 @@ xqscmain main_feed cascode main_master gnd npn13G2 Nx=1
 xcmainhold main_feed gnd cap_cmim w=45u l=45u
 xqsmmain main_master main_master_base main_master_degen gnd npn13G2 Nx=1
 xrmmain main_master_degen gnd gnd rsil w=2u l=13u
-xqshmain cascode main_feed main_drive gnd npn13G2 Nx=1
+xqshmain helper_supply main_feed main_drive gnd npn13G2 Nx=1
 xrhmain main_drive gnd gnd rppd w=1u l=19u
 xmsmmain main_drive vdd main_master_base gnd sg13_hv_nmos w=2u l=0.5u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
 xmstmain main_drive run main_tail_base gnd sg13_hv_nmos w=2u l=0.5u ng=1 m=20 as=0.68p ad=0.68p ps=4.68u pd=4.68u
@@ -86,7 +90,7 @@ xqscpost post_feed cascode post_master gnd npn13G2 Nx=1
 xcposthold post_feed gnd cap_cmim w=45u l=45u
 xqsmpost post_master post_master_base post_master_degen gnd npn13G2 Nx=1
 xrmpost post_master_degen gnd gnd rsil w=2u l=13u
-xqshpost cascode post_feed post_drive gnd npn13G2 Nx=1
+xqshpost helper_supply post_feed post_drive gnd npn13G2 Nx=1
 xrhpost post_drive gnd gnd rppd w=1u l=19u
 xmsmpost post_drive vdd post_master_base gnd sg13_hv_nmos w=2u l=0.5u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
 xmstpost post_drive run post_tail_base gnd sg13_hv_nmos w=2u l=0.5u ng=1 m=10 as=0.68p ad=0.68p ps=4.68u pd=4.68u
@@ -106,7 +110,7 @@ xqscpre pre_feed cascode pre_master gnd npn13G2 Nx=1
 xcprehold pre_feed gnd cap_cmim w=45u l=45u
 xqsmpre pre_master pre_master_base pre_master_degen gnd npn13G2 Nx=1
 xrmpre pre_master_degen gnd gnd rsil w=2u l=13u
-xqshpre cascode pre_feed pre_drive gnd npn13G2 Nx=1
+xqshpre helper_supply pre_feed pre_drive gnd npn13G2 Nx=1
 xrhpre pre_drive gnd gnd rppd w=1u l=19u
 xmsmpre pre_drive vdd pre_master_base gnd sg13_hv_nmos w=2u l=0.5u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
 xmstpre pre_drive run pre_tail_base gnd sg13_hv_nmos w=2u l=0.5u ng=1 m=5 as=0.68p ad=0.68p ps=4.68u pd=4.68u
@@ -119,7 +123,7 @@ xqscsink sink_feed cascode sink_master gnd npn13G2 Nx=1
 xcsinkhold sink_feed gnd cap_cmim w=45u l=45u
 xqsmsink sink_master sink_base sink_master_degen gnd npn13G2 Nx=1
 xrmsink sink_master_degen gnd gnd rsil w=2u l=13u
-xqshsink cascode sink_feed sink_base gnd npn13G2 Nx=1
+xqshsink helper_supply sink_feed sink_base gnd npn13G2 Nx=1
 xrhsink sink_base gnd gnd rppd w=1u l=19u
 
 * keeper master
@@ -128,7 +132,7 @@ xqsckeep keep_feed cascode keep_master gnd npn13G2 Nx=1
 xckeephold keep_feed gnd cap_cmim w=45u l=45u
 xqsmkeep keep_master keep_master_base keep_master_degen gnd npn13G2 Nx=1
 xrmkeep keep_master_degen gnd gnd rsil w=2u l=13u
-xqshkeep cascode keep_feed keep_drive gnd npn13G2 Nx=1
+xqshkeep helper_supply keep_feed keep_drive gnd npn13G2 Nx=1
 xrhkeep keep_drive gnd gnd rppd w=1u l=19u
 xmsmkeep keep_drive vdd keep_master_base gnd sg13_hv_nmos w=2u l=0.5u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
 xmstkeep keep_drive idle keep_base gnd sg13_hv_nmos w=2u l=0.5u ng=1 m=20 as=0.68p ad=0.68p ps=4.68u pd=4.68u

@@ -10,10 +10,11 @@ RUN = 32
 PATTERN = 2 * RUN * bench.UI
 START = 0.2e-9
 EDGE = 25e-12
-SWING_PERIODS = 4
+SWING_PERIODS = 8
 COMMON_PERIODS = 2
-MEASURE_PERIODS = 4
-CLOCK_PHASE = 0.9 * RUN * bench.UI
+MEASURE_PERIODS = 8
+# the comparator samples 100 ps before the ones run ends, where the detectors are read
+CLOCK_PHASE = (RUN - 1) * bench.UI
 SINK_INITIAL = 320
 PROBES = {"peakp": "xdriver.peakp", "peakn": "xdriver.peakn", "cm": "xdriver.vcm",
           "thrpk": "xdriver.thrpk", "thrcm": "xdriver.thrcm"}

@@ -184,6 +184,7 @@ while j < nw
   end
 
   * clock-to-out where the output changes, glitch where it holds
+  * a glitch is the dip below the lower of the levels before and after the edge
   if j > 0
     if abs(bit - prev) > 0.5
       let c1 = floor((te-60p)/dt)

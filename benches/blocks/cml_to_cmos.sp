@@ -25,8 +25,9 @@ cload3 load3 0 2f $ estimate, next stage inside the divider
 cwire out 0 10f $ estimate, route to the divider
 
 .control
-* the gate bias settles in about 5 ns, so five whole periods from 5.8 ns are measured
-tran 1p 10n 0 1p
+* the coupled gate takes about 10 ns to settle at the cold corner, so five whole periods from
+* 11.4 ns are measured
+tran 1p 16n 0 1p
 let vin = v(inp) - v(inn)
 let th = v(vddl)[0]/2
 let lo = 0.1*v(vddl)[0]
@@ -41,7 +42,7 @@ let rises = vector(periods)
 let falls = vector(periods)
 let k = 1
 while k <= periods
-  meas tran tinrise when vin=0 rise=$&k td=5.7n
+  meas tran tinrise when vin=0 rise=$&k td=11.3n
   meas tran toutrise when v(out)=$&th rise=1 td=$&tinrise
   meas tran tinfall when vin=0 fall=1 td=$&tinrise
   meas tran toutfall when v(out)=$&th fall=1 td=$&tinfall
@@ -65,30 +66,30 @@ let spread[0] = vecmax(delays_rise) - vecmin(delays_rise)
 let spread[1] = vecmax(delays_fall) - vecmin(delays_fall)
 let period_spread = vecmax(spread)*1e12
 
-* output levels
-meas tran out_high max v(out) from=5.8n to=9.8n
-meas tran out_low min v(out) from=5.8n to=9.8n
+* overshoot past the rails
+meas tran out_high max v(out) from=11.4n to=15.4n
+meas tran out_low min v(out) from=11.4n to=15.4n
+let overshoot = (out_high - v(vddl)[0])*1e3
+let undershoot = -out_low*1e3
 
 * supply currents over the same five periods
-meas tran ivdd avg i(vvdd) from=5.8n to=9.8n
-meas tran ivddl avg i(vvddl) from=5.8n to=9.8n
+meas tran ivdd avg i(vvdd) from=11.4n to=15.4n
+meas tran ivddl avg i(vvddl) from=11.4n to=15.4n
 let vdd_current = -ivdd*1e3
 let vddl_current = -ivddl*1e3
+let power = vdd_current*v(vdd)[0] + vddl_current*v(vddl)[0]
 
 * largest voltage across two terminals of any lv device, whole run
-let peaks = vector(7)
-let peaks[0] = vecmax(abs(v(xdut.trip)))
-let peaks[1] = vecmax(abs(v(vddl) - v(xdut.trip)))
-let peaks[2] = vecmax(abs(v(xdut.gate) - v(xdut.first)))
-let peaks[3] = vecmax(abs(v(xdut.first) - v(xdut.second)))
-let peaks[4] = vecmax(abs(v(xdut.second) - v(out)))
-let peaks[5] = 0
-let peaks[6] = 0
-foreach node xdut.gate xdut.first xdut.second out
-  let peaks[5] = max(peaks[5], vecmax(abs(v(vddl) - v({$node}))))
-  let peaks[6] = max(peaks[6], vecmax(abs(v({$node}))))
+let lv_peak = vecmax(v(vddl))
+foreach node xdut.trip xdut.gate xdut.first xdut.pgate xdut.ngate out
+  let lv_peak = max(lv_peak, vecmax(abs(v({$node}))))
+  let lv_peak = max(lv_peak, vecmax(abs(v(vddl) - v({$node}))))
 end
-let lv_peak = vecmax(peaks)
+let lv_peak = max(lv_peak, vecmax(abs(v(xdut.gate) - v(xdut.first))))
+let lv_peak = max(lv_peak, vecmax(abs(v(xdut.first) - v(xdut.pgate))))
+let lv_peak = max(lv_peak, vecmax(abs(v(xdut.first) - v(xdut.ngate))))
+let lv_peak = max(lv_peak, vecmax(abs(v(xdut.pgate) - v(out))))
+let lv_peak = max(lv_peak, vecmax(abs(v(xdut.ngate) - v(out))))
 
 * npn vce, whole run
 let follower_vce = vector(2)
@@ -101,9 +102,10 @@ let pair_vce[2] = vecmax(v(xdut.collectn) - v(xdut.tail))
 let pair_vce[3] = vecmax(v(xdut.collectp) - v(xdut.tail))
 let signal_vce_min = min(vecmin(follower_vce), vecmin(pair_vce[0,1]))
 let signal_vce_max = max(vecmax(v(vdd) - v(xdut.followp)), vecmax(pair_vce[2,3]))
+let signal_vce_max = max(signal_vce_max, vecmax(v(vdd) - v(xdut.collectp)))
 let tail_vce_max = vecmax(v(xdut.tail))
 let tail_vce_min = vecmin(v(xdut.tail))
 
-print delay_rise delay_fall delay_skew period_spread duty out_rise out_fall out_high out_low
-print vdd_current vddl_current lv_peak signal_vce_min signal_vce_max tail_vce_min tail_vce_max
+print delay_rise delay_fall delay_skew period_spread duty out_rise out_fall overshoot undershoot
+print vdd_current vddl_current power lv_peak signal_vce_min signal_vce_max tail_vce_min tail_vce_max
 .endc

@@ -20,8 +20,8 @@ ipost vdd ibpost {iin*post_units/32}
 isinkdac ibsink 0 {isink/100}
 
 * channel
-tlinep padp 0 farp 0 z0=50 td=2n
-tlinen padn 0 farn 0 z0=50 td=2n
+tlinep padp 0 farp 0 z0=50 td=2n rel=10 abs=10
+tlinen padn 0 farn 0 z0=50 td=2n rel=10 abs=10
 ccouplep farp loadp 10n
 ccouplen farn loadn 10n
 rloadp loadp 0 50

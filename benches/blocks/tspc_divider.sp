@@ -9,18 +9,19 @@ vdiv2 vddl2 0 {vddl}
 vdiv3 vddl3 0 {vddl}
 vdivs vddls 0 {vddl}
 vhalf half 0 {vddl/2}
+vvss vss 0 0 $ divider ground, read back as a node
 
 * 1.25 GHz clock, 50 ps edges through 100 ohm, and an inverter as the cml_to_cmos output
 vsrc src 0 pulse(0 {vddl} 200p 50p 50p 350p 800p)
 rsrc src gate 100
-xdrivep clk1g25 gate vddl vddl sg13_lv_pmos w=4u l=0.13u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
-xdriven clk1g25 gate 0 0 sg13_lv_nmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+xdrivep clk1g25 gate vddl vddl sg13_lv_pmos w=3u l=0.13u ng=1 as=1.02p ad=1.02p ps=6.68u pd=6.68u
+xdriven clk1g25 gate 0 0 sg13_lv_nmos w=1.5u l=0.13u ng=1 as=0.51p ad=0.51p ps=3.68u pd=3.68u
 cwirein clk1g25 0 10f $ estimate, route from the cml_to_cmos
 
 * three dividers in a chain
-xdiv1 clk1g25 clk625 clk625b vddl1 0 tspc_divider
-xdiv2 clk625 clk_ser clk_serb vddl2 0 tspc_divider
-xdiv3 clk_ser clk_word clk_wordb vddl3 0 tspc_divider
+xdiv1 clk1g25 clk625 clk625b vddl1 vss tspc_divider
+xdiv2 clk625 clk_ser clk_serb vddl2 vss tspc_divider
+xdiv3 clk_ser clk_word clk_wordb vddl3 vss tspc_divider
 
 * eight tspc_mux2 clocks on clk625
 cmux625 clk625 0 40f $ estimate, eight tspc_mux2 clock inputs with wiring
@@ -50,29 +51,31 @@ cqb625 clk625b 0 20f $ estimate, route
 cqbser clk_serb 0 20f $ estimate, route
 cqbword clk_wordb 0 20f $ estimate, route
 
-* start with the clock low, opposite to the chain
+* start with the clock low, opposite to the chain, and the full 300 fF on q
 vsrcs srcs 0 pulse({vddl} 0 200p 50p 50p 350p 800p)
 rsrcs srcs gates 100
-xdrivesp clks gates vddl vddl sg13_lv_pmos w=4u l=0.13u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
-xdrivesn clks gates 0 0 sg13_lv_nmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+xdrivesp clks gates vddl vddl sg13_lv_pmos w=3u l=0.13u ng=1 as=1.02p ad=1.02p ps=6.68u pd=6.68u
+xdrivesn clks gates 0 0 sg13_lv_nmos w=1.5u l=0.13u ng=1 as=0.51p ad=0.51p ps=3.68u pd=3.68u
 cwireins clks 0 10f $ estimate, route from the cml_to_cmos
-xdivs clks qs qbs vddls 0 tspc_divider
-cmuxs qs 0 40f $ estimate, eight tspc_mux2 clock inputs with wiring
+xdivs clks qs qbs vddls vss tspc_divider
+cloads qs 0 300f $ estimate, the whole clk_ser load
 cqbs qbs 0 20f $ estimate, route
 
 .control
-tran 1p 32n
+tran 2p 32n
 let th = v(half)[0]
 let lo = 0.1*2*th
 let hi = 0.9*2*th
 
 * input clock
-meas tran tin_rise trig v(clk1g25) val=$&lo rise=1 td=16n targ v(clk1g25) val=$&hi rise=1 td=16n
-meas tran tin_fall trig v(clk1g25) val=$&hi fall=1 td=16n targ v(clk1g25) val=$&lo fall=1 td=16n
+meas tran tin_low when v(clk1g25)=$&lo rise=1 td=16n
+meas tran tin_high when v(clk1g25)=$&hi rise=1 td=$&tin_low
+meas tran tin_top when v(clk1g25)=$&hi fall=1 td=16n
+meas tran tin_bottom when v(clk1g25)=$&lo fall=1 td=$&tin_top
 meas tran tinr when v(clk1g25)=$&th rise=1 td=16n
 meas tran tinf when v(clk1g25)=$&th fall=1 td=$&tinr
-let input_rise_ps = 1e12*tin_rise
-let input_fall_ps = 1e12*tin_fall
+let input_rise_ps = 1e12*(tin_high - tin_low)
+let input_fall_ps = 1e12*(tin_bottom - tin_top)
 let input_duty_pct = 100*(tinf - tinr)/800p
 print input_rise_ps input_fall_ps input_duty_pct
 
@@ -94,10 +97,12 @@ foreach out clk625 clk_ser clk_word
   meas tran tqb_rise when v({$out}b)=$&th rise=1 td=$&tlook
   let skew_rise = 1e12*(tqb_fall - tq_rise)
   let skew_fall = 1e12*(tqb_rise - tq_fall)
-  meas tran edge_rise trig v({$out}) val=$&lo rise=1 td=16n targ v({$out}) val=$&hi rise=1 td=16n
-  meas tran edge_fall trig v({$out}) val=$&hi fall=1 td=16n targ v({$out}) val=$&lo fall=1 td=16n
-  let edge_rise = 1e12*edge_rise
-  let edge_fall = 1e12*edge_fall
+  meas tran tlow_rise when v({$out})=$&lo rise=1 td=16n
+  meas tran thigh_rise when v({$out})=$&hi rise=1 td=$&tlow_rise
+  meas tran thigh_fall when v({$out})=$&hi fall=1 td=16n
+  meas tran tlow_fall when v({$out})=$&lo fall=1 td=$&thigh_fall
+  let edge_rise = 1e12*(thigh_rise - tlow_rise)
+  let edge_fall = 1e12*(tlow_fall - thigh_fall)
   echo "{$out}_delay_rise_ps = $&delay_rise"
   echo "{$out}_delay_fall_ps = $&delay_fall"
   echo "{$out}_edge_rise_ps = $&edge_rise"
@@ -109,24 +114,45 @@ foreach out clk625 clk_ser clk_word
   let stage = stage + 1
 end
 
-* division from the first edge, chain and opposite start
-meas tran tstart1 when v(clk625)=$&th rise=1
+* edges and skew into 300 fF
+meas tran tlow_rise when v(qs)=$&lo rise=1 td=16n
+meas tran thigh_rise when v(qs)=$&hi rise=1 td=$&tlow_rise
+meas tran thigh_fall when v(qs)=$&hi fall=1 td=16n
+meas tran tlow_fall when v(qs)=$&lo fall=1 td=$&thigh_fall
+meas tran tq_rise when v(qs)=$&th rise=1 td=16n
+meas tran tq_fall when v(qs)=$&th fall=1 td=16n
+let tlook = tq_rise - 400p
+meas tran tqb_fall when v(qbs)=$&th fall=1 td=$&tlook
+let tlook = tq_fall - 400p
+meas tran tqb_rise when v(qbs)=$&th rise=1 td=$&tlook
+let full_load_edge_rise_ps = 1e12*(thigh_rise - tlow_rise)
+let full_load_edge_fall_ps = 1e12*(tlow_fall - thigh_fall)
+let full_load_skew_rise_ps = 1e12*(tqb_fall - tq_rise)
+let full_load_skew_fall_ps = 1e12*(tqb_rise - tq_fall)
+print full_load_edge_rise_ps full_load_edge_fall_ps full_load_skew_rise_ps full_load_skew_fall_ps
+
+* division from the first clock edge, chain and opposite start
+meas tran tclk1 when v(clk1g25)=$&th rise=1
+meas tran tclks when v(clks)=$&th rise=1
+meas tran tstart1 when v(clk625)=$&th cross=1
+meas tran tstarts when v(qs)=$&th cross=1
+meas tran tfirst1 when v(clk625)=$&th rise=1
 meas tran tstop1 when v(clk625)=$&th rise=11
-meas tran tstart2 when v(clk_ser)=$&th rise=1
+meas tran tfirst2 when v(clk_ser)=$&th rise=1
 meas tran tstop2 when v(clk_ser)=$&th rise=6
-meas tran tstart3 when v(clk_word)=$&th rise=1
+meas tran tfirst3 when v(clk_word)=$&th rise=1
 meas tran tstop3 when v(clk_word)=$&th rise=4
-meas tran tstarts when v(qs)=$&th rise=1
+meas tran tfirsts when v(qs)=$&th rise=1
 meas tran tstops when v(qs)=$&th rise=11
 let errors = vector(4)
-let errors[0] = abs(tstop1 - tstart1 - 10*1.6n)
-let errors[1] = abs(tstop2 - tstart2 - 5*3.2n)
-let errors[2] = abs(tstop3 - tstart3 - 3*6.4n)
-let errors[3] = abs(tstops - tstarts - 10*1.6n)
+let errors[0] = abs(tstop1 - tfirst1 - 10*1.6n)
+let errors[1] = abs(tstop2 - tfirst2 - 5*3.2n)
+let errors[2] = abs(tstop3 - tfirst3 - 3*6.4n)
+let errors[3] = abs(tstops - tfirsts - 10*1.6n)
 let start_period_error_ps = 1e12*vecmax(errors)
-let first_edge_ps = 1e12*tstart1
-let first_edge_opposite_ps = 1e12*tstarts
-print first_edge_ps first_edge_opposite_ps start_period_error_ps
+let first_edge_lag_ps = 1e12*(tstart1 - tclk1)
+let first_edge_lag_opposite_ps = 1e12*(tstarts - tclks)
+print first_edge_lag_ps first_edge_lag_opposite_ps start_period_error_ps
 
 * supply currents over two clk_word periods
 meas tran idiv1 avg i(vdiv1) from=16n to=28.8n
@@ -139,7 +165,7 @@ let total_current_ua = clk625_current_ua + clk_ser_current_ua + clk_word_current
 let clk625_power_mw = 1e-3*clk625_current_ua*v(vddl)[0]
 print clk625_current_ua clk_ser_current_ua clk_word_current_ua total_current_ua clk625_power_mw
 
-* largest voltage between any two nodes of each divider, gnd included
+* largest voltage across any two terminals of one device
 set names = ( xdiv1 xdiv2 xdiv3 xdivs )
 set clocks = ( clk1g25 clk625 clk_ser clks )
 set outs = ( clk625 clk_ser clk_word qs )
@@ -147,15 +173,24 @@ set outbs = ( clk625b clk_serb clk_wordb qbs )
 set supplies = ( vddl1 vddl2 vddl3 vddls )
 let lv_peak = 0
 foreach k 1 2 3 4
-  set nodes = ( $supplies[$k] $clocks[$k] $outs[$k] $outbs[$k] )
-  foreach inner tracktop track charge chargefoot state statefoot drive1 drive2
-    set nodes = ( $nodes $names[$k].$inner )
-  end
-  foreach a $nodes
-    let lv_peak = max(lv_peak, vecmax(abs(v($a))))
-    foreach b $nodes
-      let lv_peak = max(lv_peak, vecmax(abs(v($a) - v($b))))
-    end
+  set inst = $names[$k]
+  set clk = $clocks[$k]
+  set q = $outs[$k]
+  set qb = $outbs[$k]
+  set supply = $supplies[$k]
+  set first = ( {$inst}.tracktop {$inst}.tracktop $clk {$inst}.track {$inst}.track {$inst}.track {$inst}.state )
+  set first = ( $first {$inst}.state {$inst}.track {$inst}.state {$inst}.charge {$inst}.charge {$inst}.charge )
+  set first = ( $first {$inst}.charge {$inst}.charge {$inst}.track {$inst}.chargefoot {$inst}.chargefoot $clk )
+  set first = ( $first {$inst}.state {$inst}.state {$inst}.state $clk {$inst}.statefoot {$inst}.statefoot )
+  set first = ( $first {$inst}.drive1 {$inst}.drive1 {$inst}.drive1 {$inst}.drive2 {$inst}.drive2 {$inst}.drive2 )
+  set first = ( $first $q $q $q $qb $qb $qb )
+  set second = ( $clk $supply $supply {$inst}.state {$inst}.tracktop $supply {$inst}.tracktop $supply vss )
+  set second = ( $second vss $clk $supply {$inst}.track {$inst}.chargefoot vss {$inst}.chargefoot vss $clk )
+  set second = ( $second vss {$inst}.charge $clk {$inst}.statefoot {$inst}.statefoot vss {$inst}.charge )
+  set second = ( $second {$inst}.state $supply vss {$inst}.drive1 $supply vss {$inst}.drive2 $supply vss )
+  set second = ( $second {$inst}.drive1 $supply vss )
+  foreach n 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15 16 17 18 19 20 21 22 23 24 25 26 27 28 29 30 31 32 33 34 35 36 37
+    let lv_peak = max(lv_peak, vecmax(abs(v($first[$n]) - v($second[$n]))))
   end
 end
 print lv_peak

@@ -66,11 +66,11 @@ let across = 0
 let k = 0
 let j = 0
 let odd = 0
-let e = 0
-let prev = 0
-let got = 0
-let nstart = 0
-let nend = 0
+let expected = 0
+let previous = 0
+let seen = 0
+let start_count = 0
+let end_count = 0
 let delay = 0
 let deviation = 0
 let wstart = 0
@@ -87,14 +87,14 @@ let offset = 0
 let step = 0
 let td1 = 0
 let td2 = 0
-let new_ar = -1
-let new_af = -1
-let new_br = -1
-let new_bf = -1
-let old_ar = 1
-let old_af = 1
-let old_br = 1
-let old_bf = 1
+let new_a_rise = -1
+let new_a_fall = -1
+let new_b_rise = -1
+let new_b_fall = -1
+let old_a_rise = 1
+let old_a_fall = 1
+let old_b_rise = 1
+let old_b_fall = 1
 
 save v(clk) v(y) v(vddl) i(vmeter) v(clk_sweep1) v(clk_sweep2) v(y_sweep1) v(y_sweep2)
 save v(a) v(b) v(vddl_dut)
@@ -113,22 +113,22 @@ while k lt 80
   let j = floor(k/2)
   let odd = k - 2*j
   if odd eq 0
-    let e = pa[j]
-    let nstart = j + 2
-    let nend = j + 3
-    meas tran tstart when v(clk)=$&half fall=$&nstart > /dev/null
-    meas tran tend when v(clk)=$&half rise=$&nend > /dev/null
+    let expected = pa[j]
+    let start_count = j + 2
+    let end_count = j + 3
+    meas tran tstart when v(clk)=$&half fall=$&start_count > /dev/null
+    meas tran tend when v(clk)=$&half rise=$&end_count > /dev/null
   else
-    let e = pb[j]
-    let nstart = j + 3
-    meas tran tstart when v(clk)=$&half rise=$&nstart > /dev/null
-    meas tran tend when v(clk)=$&half fall=$&nstart > /dev/null
+    let expected = pb[j]
+    let start_count = j + 3
+    meas tran tstart when v(clk)=$&half rise=$&start_count > /dev/null
+    meas tran tend when v(clk)=$&half fall=$&start_count > /dev/null
   end
-  let tmid = tstart + period/4
-  meas tran ymid find v(y) at=$&tmid > /dev/null
-  let got = ymid gt half
+  let tmiddle = tstart + period/4
+  meas tran ymid find v(y) at=$&tmiddle > /dev/null
+  let seen = ymid gt half
   let wstart = tstart
-  if e ne prev
+  if expected ne previous
     let expected_edges = expected_edges + 1
     meas tran ty when v(y)=$&half cross=1 td=$&tstart > /dev/null
     let delay = ty - tstart
@@ -151,18 +151,18 @@ while k lt 80
   end
   meas tran ymax max v(y) from=$&wstart to=$&tend > /dev/null
   meas tran ymin min v(y) from=$&wstart to=$&tend > /dev/null
-  let deviation = e*(vdl - ymin) + (1 - e)*ymax
+  let deviation = expected*(vdl - ymin) + (1 - expected)*ymax
   if deviation gt worst
     let worst = deviation
   end
-  if got ne e
+  if seen ne expected
     let wrong = wrong + 1
   else
     if deviation gt vdl/4
       let wrong = wrong + 1
     end
   end
-  let prev = e
+  let previous = expected
   let k = k + 1
 end
 
@@ -301,59 +301,59 @@ while step lt 41
   meas tran ya2 find v(y_sweep2) at=$&ta2 > /dev/null
   meas tran yb2 find v(y_sweep2) at=$&tb2 > /dev/null
   if ya1 gt half
-    let new_ar = offset
+    let new_a_rise = offset
   else
-    if old_ar gt 0.5
-      let old_ar = offset
+    if old_a_rise gt 0.5
+      let old_a_rise = offset
     end
   end
   if yb1 lt half
-    let new_bf = offset
+    let new_b_fall = offset
   else
-    if old_bf gt 0.5
-      let old_bf = offset
+    if old_b_fall gt 0.5
+      let old_b_fall = offset
     end
   end
   if ya2 lt half
-    let new_af = offset
+    let new_a_fall = offset
   else
-    if old_af gt 0.5
-      let old_af = offset
+    if old_a_fall gt 0.5
+      let old_a_fall = offset
     end
   end
   if yb2 gt half
-    let new_br = offset
+    let new_b_rise = offset
   else
-    if old_br gt 0.5
-      let old_br = offset
+    if old_b_rise gt 0.5
+      let old_b_rise = offset
     end
   end
   let step = step + 1
 end
 
 * setup is the latest change still taken, hold the earliest change ignored
-let newest = new_ar
-if new_af lt newest
-  let newest = new_af
+let newest = new_a_rise
+if new_a_fall lt newest
+  let newest = new_a_fall
 end
-if new_br lt newest
-  let newest = new_br
+if new_b_rise lt newest
+  let newest = new_b_rise
 end
-if new_bf lt newest
-  let newest = new_bf
+if new_b_fall lt newest
+  let newest = new_b_fall
 end
-let oldest = old_ar
-if old_af gt oldest
-  let oldest = old_af
+let oldest = old_a_rise
+if old_a_fall gt oldest
+  let oldest = old_a_fall
 end
-if old_br gt oldest
-  let oldest = old_br
+if old_b_rise gt oldest
+  let oldest = old_b_rise
 end
-if old_bf gt oldest
-  let oldest = old_bf
+if old_b_fall gt oldest
+  let oldest = old_b_fall
 end
-let sweep_edges_found = (new_ar gt -0.5) + (new_af gt -0.5) + (new_br gt -0.5) + (new_bf gt -0.5)
-let sweep_edges_found = sweep_edges_found + (old_ar lt 0.5) + (old_af lt 0.5) + (old_br lt 0.5) + (old_bf lt 0.5)
+let sweep_edges_found = (new_a_rise gt -0.5) + (new_a_fall gt -0.5) + (new_b_rise gt -0.5) + (new_b_fall gt -0.5)
+let sweep_edges_found = sweep_edges_found + (old_a_rise lt 0.5) + (old_a_fall lt 0.5) + (old_b_rise lt 0.5) + (old_b_fall lt 0.5)
 let setup_ps = -newest*1e12
 let hold_ps = oldest*1e12
 print sweep_edges_found setup_ps hold_ps

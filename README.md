@@ -1,0 +1,60 @@
+# smitx
+
+smitx is a 10 Gb/s NRZ current-mode transmitter lane on IHP SG13G2. It takes a
+64-bit word at 156.25 MHz to a differential pad through a four-step serialiser
+and a 3-tap FFE, and sets its own launch swing and pad common mode in closed loop
+from detectors at the pads. Every block is a transistor-level subcircuit on the
+kit's devices, simulated with ngspice.
+
+```
+ser_data[31:0] 312.5 Mb/s ─► 32 launch flip-flops ─► 16 tspc_mux2 ─► 8 tspc_mux2 ─► 8 cmos_to_cml
+                                (kit cells, 1.2 V)        (TSPC, 1.2 V)                     │ 8 × 1.25 Gb/s
+                                                                           4 cml_mux2 (8:4, 1.25 GHz)
+                                                                                            │ 4 × 2.5 Gb/s
+                                                                        4 cml_dff retimers (2.5 GHz)
+                                                                                            │
+ ck I/Q 2.5 GHz ─► clock_buffer ─► 3 cml_mux4 (pre, main, post) ─► 3 predriver ─► output_stage ─► pad ─► channel ─► receiver
+                        └─► cml_divider ─► cml_to_cmos ─► 3 tspc_divider (625, 312.5, 156.25 MHz)
+ pads ─► 2 peak_detector, cm_detector ─► sense_select ─► comparator ─► calibration logic
+ bandgap ─► reference ─► sense_select          bias ─► current_dac × 2 ─► tap_bias, output sinks
+```
+
+## Results
+
+RESULTS_TABLE
+
+Figures marked schematic come from the transistor netlists in `ip/` with
+estimated wire loads; nothing is extracted yet. A short run proves no low error
+rate: each bit count above is the number of bits simulated and compared.
+
+## Use
+
+Two commands do all the set-up on a fresh machine (Debian with the machine's EDA
+tools, the IHP SG13G2 kit under `$PDK_ROOT`, ngspice 45 with its shared library,
+Icarus Verilog and Python 3.11):
+
+```
+make lane    # the whole transistor lane at typical; writes doc/eye_typ.png
+make test    # the unit tests, then signoff run on each configuration in signoff/
+```
+
+`make lane CORNER=slow` runs another corner; `make cal` and `make devices` run
+those benches alone. `.ci/run` installs what is missing and runs `make test`.
+
+Sign-off uses the `signoff` command, a tool this project needs and does not
+contain. Its last line is the verdict, and only `SIGNOFF PASS` is signed off.
+`SIGNOFF OPEN` means that everything that failed stands in `signoff/pending`,
+which CI prints.
+
+## Layout of the repository
+
+| Folder | Contents |
+|---|---|
+| ip/ | one leaf block a file; `ip/levels/` holds the serialiser, clock tree, driver and lane netlists |
+| benches/ | the lane, model, cal and devices benches, the return-loss deck, and a unit bench for each block in `benches/blocks/` |
+| channel/ | the RLGC ladder generator and the ladder it writes |
+| rtl/, tb/ | the serial map, the calibration module and its replay bench |
+| smitx/ | the Python shared by benches and tests: runs, measurements, PRBS7, the calibration replay |
+| signoff/ | the sign-off configuration, the locked limits and the pending list |
+| doc/ | datasheet, block interfaces, design review, design notes and plots |
+| tests/ | unit tests; `cases/` for inputs written here and `fixtures/` for files from elsewhere |
