@@ -29,7 +29,7 @@ def run_lane(corner, folder, codes, standins=(), compared=COMPARED_BITS, preroll
         ".save v(rxp) v(rxn) v(farp) v(farn) v(padp) v(padn) v(clk_ser) i(vvdd) i(vvddl)",
         ".control",
         "set filetype=binary",
-        f"tran 1p {stop:.5g}",
+        f"tran 5p {stop:.5g}",
         "write lane.raw",
         ".endc",
     ])

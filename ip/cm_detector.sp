@@ -3,7 +3,7 @@
 * pad midpoint
 xrpadp padp mid gnd rhigh w=1u l=15u $ 22 kohm, about 1 fF on the pad
 xrpadn padn mid gnd rhigh w=1u l=15u $ 22 kohm, about 1 fF on the pad
-xcmid mid gnd cap_cmim w=26u l=26u $ 1 pF, averages the data
+xcmid mid gnd cap_cmim w=36.8u l=36.8u $ 2 pF, averages the data
 
 * follower
 xqfollow vdd mid out gnd npn13G2 Nx=1 $ same device as the peak followers

@@ -23,8 +23,8 @@ cmirror mirror gnd 100f $ estimate, gate line across the array
 ccascode cascode gnd 50f $ estimate, gate line across the array
 cout out gnd 50f $ estimate, output rail across the array
 
-* each bit steers 2^k units to out or to vddl through switches above its cascode. The switch gates
-* swing to vdd, so the switch node stays between vddl and out and no cascode or mirror turns off
+* each bit steers 2^k units to out or to vddl through switches above its cascode, and the switch
+* gates swing to vdd, so the switch node stays between vddl and out and no cascode or mirror turns off
 
 * bit 0
 xminvn0 codebar0 code0 gnd gnd sg13_lv_nmos w=0.5u l=0.13u ng=1 m=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u $ minimum

@@ -8,16 +8,22 @@ cwirep padp gnd 15f
 cwiren padn gnd 15f
 
 * output pairs, pre and post inverted
-xqmainp padn mainp main_emitter gnd npn13G2 Nx=8
-xqmainn padp mainn main_emitter gnd npn13G2 Nx=8
-xqprep padp prep pre_emitter gnd npn13G2 Nx=2
-xqpren padn pren pre_emitter gnd npn13G2 Nx=2
-xqpostp padp postp post_emitter gnd npn13G2 Nx=4
-xqpostn padn postn post_emitter gnd npn13G2 Nx=4
+xrmainp mainp mainp_base gnd rsil w=4u l=4.5u
+xrmainn mainn mainn_base gnd rsil w=4u l=4.5u
+xrprep prep prep_base gnd rsil w=4u l=4.5u
+xrpren pren pren_base gnd rsil w=4u l=4.5u
+xrpostp postp postp_base gnd rsil w=4u l=4.5u
+xrpostn postn postn_base gnd rsil w=4u l=4.5u
+xqmainp padn mainp_base main_emitter gnd npn13G2 Nx=8
+xqmainn padp mainn_base main_emitter gnd npn13G2 Nx=8
+xqprep padp prep_base pre_emitter gnd npn13G2 Nx=2
+xqpren padn pren_base pre_emitter gnd npn13G2 Nx=2
+xqpostp padp postp_base post_emitter gnd npn13G2 Nx=4
+xqpostn padn postn_base post_emitter gnd npn13G2 Nx=4
 cwiremain main_emitter gnd 10f
-xrbleedmain main_emitter gnd gnd rhigh w=0.5u l=127u
-xrbleedpre pre_emitter gnd gnd rhigh w=0.5u l=127u
-xrbleedpost post_emitter gnd gnd rhigh w=0.5u l=127u
+xrbleedmain main_emitter gnd gnd rppd w=0.5u l=350u
+xrbleedpre pre_emitter gnd gnd rppd w=0.5u l=350u
+xrbleedpost post_emitter gnd gnd rppd w=0.5u l=350u
 cwirepre pre_emitter gnd 5f
 cwirepost post_emitter gnd 5f
 
@@ -45,7 +51,7 @@ xrskeepn keep_degen_n gnd gnd rsil w=2u l=13u m=10
 
 * cascode bias and helper supply, one vbe below vdd
 xqsbias vdd vdd cascode gnd npn13G2 Nx=10
-xrbias cascode gnd gnd rhigh w=0.5u l=30u
+xrbias cascode gnd gnd rppd w=0.5u l=170u
 xqssupply vdd vdd helper_supply gnd npn13G2 Nx=10
 
 * tx_on to vdd levels

@@ -49,8 +49,10 @@ def clocks(vdd, start=50e-12, edge=25e-12, swing=0.8):
 
 
 def reference_current(start=0.2e-9, rise=0.5e-9, steady=False):
-    """100 uA with a 10 Mohm source resistance and a real turn-on edge, or already on
-    where only operating points are taken."""
+    """100 uA with a 10 Mohm source resistance, with a real turn-on edge or already on.
+
+    The current DACs' mirror gates settle over a microsecond after the reference turns on,
+    so benches of a running lane start from an operating point with the reference on."""
     if steady:
         return "iiref vdd iref dc 100u\nriref vdd iref 10meg\n"
     return (f"iiref vdd iref pwl(0 0 {start:.4g} 0 {start + rise:.4g} 100u)\n"

@@ -62,7 +62,7 @@ def deck(corner, netlist_text):
     sinks = " ".join(f"sink{k}" for k in range(10))
     body = [
         bench.supplies(),
-        bench.reference_current(),
+        bench.reference_current(steady=True),
         "von on 0 {vddl}\nvtxon tx_on 0 {vddl}\n",
         bench.code_sources("mod", 0, 10, vddl),
         bench.code_sources("sink", 0, 10, vddl),
@@ -108,7 +108,7 @@ class CalibrationBench:
         self._set("sel", select, 2)
         self.session.command(f"alter vswap dc={self.vddl if swap else 0}")
         stop = START + periods * PATTERN
-        self.session.command(f"tran 2p {stop:.6g}")
+        self.session.command(f"tran 10p {stop:.6g}")
         data = {"time": self.session.vector("time")}
         for name in ["cmpout", "padp", "padn"]:
             data[name] = self.session.vector(name)

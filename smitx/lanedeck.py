@@ -7,7 +7,7 @@ from .spice import ROOT
 CHANNEL = ROOT / "channel" / "ladder.sp"
 
 
-def lane_body(vdd, vddl, codes, folder, control, steady=False):
+def lane_body(vdd, vddl, codes, folder, control, steady=True):
     mod, sink, pre, post = codes
     ports = " ".join(f"d{n}" for n in range(32))
     lines = [
@@ -39,7 +39,7 @@ def channel_text(standins=()):
     return CHANNEL.read_text()
 
 
-def build_deck(corner, folder, codes, control, standins=(), steady=False):
+def build_deck(corner, folder, codes, control, standins=(), steady=True):
     """The whole lane with its bench parts; control holds the analyses."""
     vdd, vddl = bench.conditions(corner)
     parts = [

@@ -55,8 +55,8 @@ vdata data 0 pwl(
 + 37762.5p -1 37837.5p -1 37862.5p 1 37937.5p 1 37962.5p -1
 + )
 
-* pad common mode at vdd - 0.5 V, 20 mV up at 40 ns and back at 240 ns
-vcm cm 0 pwl(0 {vdd-0.5} 40n {vdd-0.5} 40.025n {vdd-0.48} 240n {vdd-0.48} 240.025n {vdd-0.5})
+* pad common mode at vdd - 0.5 V, 20 mV up at 40 ns and back at 440 ns
+vcm cm 0 pwl(0 {vdd-0.5} 40n {vdd-0.5} 40.025n {vdd-0.48} 440n {vdd-0.48} 440.025n {vdd-0.5})
 
 * pads, 400 mV peak to peak each, from 25 ohm
 epadp padpsource cm data 0 0.2
@@ -73,8 +73,8 @@ xrmaster masteremitter 0 0 rppd w=1u l=76.9u
 
 xdut padp padn out bleed vddblock 0 cm_detector
 
-* out loads, the sense switch's 1 uA until 440 ns and one device of the reference's input pair
-iload out 0 pwl(0 1u 440n 1u 440.05n 0)
+* out loads, the sense switch's 1 uA until 840 ns and one device of the reference's input pair
+iload out 0 pwl(0 1u 840n 1u 840.05n 0)
 xmreference vdd out referencetail 0 sg13_hv_nmos w=16u l=4u ng=1 as=5.44p ad=5.44p ps=32.68u pd=32.68u
 ireference referencetail 0 5u
 
@@ -155,15 +155,16 @@ xcap capp capn outcap bleedcap vdd 0 cm_detector
 iloadcap outcap 0 1u
 
 .control
-tran 2p 530n 0 2p
+* keep the 2.5 ps step limit, since at 2 ps the pattern corners abort the run with a timestep too small
+tran 2.5p 930n 0 2.5p
 
 * reading over two pattern periods, then released and static
 meas tran out_level avg v(out) from=12.65n to=38.05n
 meas tran lone_level avg v(lone) from=12.65n to=38.05n
 meas tran mid_level avg v(xdut.mid) from=12.65n to=38.05n
 meas tran cm_level avg v(cm) from=12.65n to=38.05n
-meas tran out_free avg v(out) from=500n to=530n
-meas tran lone_free avg v(lone) from=500n to=530n
+meas tran out_free avg v(out) from=900n to=930n
+meas tran lone_free avg v(lone) from=900n to=930n
 
 * ripple
 meas tran out_top max v(out) from=12.65n to=38.05n
@@ -173,13 +174,13 @@ meas tran skew_bottom min v(outskew) from=12.65n to=38.05n
 meas tran skew_level avg v(outskew) from=12.65n to=38.05n
 
 * common-mode steps, last entry into a 0.1 mV band
-meas tran out_up avg v(out) from=215n to=240n
-meas tran lone_up avg v(lone) from=215n to=240n
-meas tran out_down avg v(out) from=415n to=440n
+meas tran out_up avg v(out) from=415n to=440n
+meas tran lone_up avg v(lone) from=415n to=440n
+meas tran out_down avg v(out) from=815n to=840n
 let up_band = abs(v(out) - out_up) - 0.1m
 let down_band = abs(v(out) - out_down) - 0.1m
-meas tran up_settle when up_band=0 fall=last from=40n to=240n
-meas tran down_settle when down_band=0 fall=last from=240n to=440n
+meas tran up_settle when up_band=0 fall=last from=40n to=440n
+meas tran down_settle when down_band=0 fall=last from=440n to=840n
 
 * supply
 meas tran block_current avg i(vblock) from=12.65n to=38.05n
@@ -205,7 +206,7 @@ let ripple_skew_mv = (skew_top - skew_bottom)*1e3
 let skew_shift_mv = (skew_level - out_level)*1e3
 let step_mv = (out_up - out_level)*1e3
 let up_settle_ns = (up_settle - 40n)*1e9
-let down_settle_ns = (down_settle - 240n)*1e9
+let down_settle_ns = (down_settle - 440n)*1e9
 let supply_ua = block_current*1e6
 let power_mw = block_current*supply_level*1e3
 let vce_follow_max_mv = vce_follow_max*1e3

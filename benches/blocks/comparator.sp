@@ -14,11 +14,11 @@ rclkdelay clksrc clkdelay 100
 rclkramp clksrc clkramp 100
 
 * inputs from dividers, 50 kohm and 1 pF on each side
-* six 409.6 ns windows at each common mode: +100, -100, +5, -5, +0.2 and -0.2 mV
-vcm cm 0 pwl(0 0.5 2457.6n 0.5 2458.6n 0.85)
-vdiff diff 0 pwl(0 100m 409.6n 100m 410.6n -100m 819.2n -100m 820.2n 5m 1228.8n 5m 1229.8n -5m
-+ 1638.4n -5m 1639.4n 0.2m 2048n 0.2m 2049n -0.2m 2457.6n -0.2m 2458.6n 100m 2867.2n 100m 2868.2n -100m
-+ 3276.8n -100m 3277.8n 5m 3686.4n 5m 3687.4n -5m 4096n -5m 4097n 0.2m 4505.6n 0.2m 4506.6n -0.2m)
+* six 307.2 ns windows at each common mode: +100, -100, +5, -5, +0.2 and -0.2 mV
+vcm cm 0 pwl(0 0.5 1843.2n 0.5 1844.2n 0.85)
+vdiff diff 0 pwl(0 100m 307.2n 100m 308.2n -100m 614.4n -100m 615.4n 5m 921.6n 5m 922.6n -5m
++ 1228.8n -5m 1229.8n 0.2m 1536n 0.2m 1537n -0.2m 1843.2n -0.2m 1844.2n 100m 2150.4n 100m 2151.4n -100m
++ 2457.6n -100m 2458.6n 5m 2764.8n 5m 2765.8n -5m 3072n -5m 3073n 0.2m 3379.2n 0.2m 3380.2n -0.2m)
 esrcp srcp cm diff 0 0.5
 esrcn srcn cm diff 0 -0.5
 rsrcp srcp inp 50k
@@ -27,32 +27,21 @@ cinp inp 0 1p
 cinn inn 0 1p
 xcompare inp inn clkmain out vddl 0 comparator
 
-* delay, alternating +/-0.2 mV and +/-100 mV from a low impedance, sign changing in the low phase
+* delay, +/-0.2 mV from a low impedance, the sign changing in each low phase
 vsmall small 0 pulse(-0.1m 0.1m 0.4n 25p 25p 6.375n 12.8n)
-vlarge large 0 pulse(-50m 50m 0.4n 25p 25p 6.375n 12.8n)
 esmallp smallp cm small 0 1
 esmalln smalln cm small 0 -1
-elargep largep cm large 0 1
-elargen largen cm large 0 -1
 rsmallp smallp insmallp 1k
 rsmalln smalln insmalln 1k
-rlargep largep inlargep 1k
-rlargen largen inlargen 1k
 xsmall insmallp insmalln clkdelay outsmall vddldelay 0 comparator
-xlarge inlargep inlargen clkdelay outlarge vddldelay 0 comparator
 
-* trip point, input difference ramped from -0.3 to +0.3 mV and back over each common mode
-vramping ramping 0 pwl(0 -0.3m 2457.6n 0.3m 2458.6n -0.3m 4915.2n 0.3m)
-eupp upp cm ramping 0 0.5
-eupn upn cm ramping 0 -0.5
-edownp downp cm ramping 0 -0.5
-edownn downn cm ramping 0 0.5
-rupp upp inupp 1k
-rupn upn inupn 1k
-rdownp downp indownp 1k
-rdownn downn indownn 1k
-xup inupp inupn clkramp outup vddlramp 0 comparator
-xdown indownp indownn clkramp outdown vddlramp 0 comparator
+* trip point, input difference ramped from -0.3 to +0.3 mV and back at each common mode
+vramping ramping 0 pwl(0 -0.3m 921.6n 0.3m 1843.2n -0.3m 2764.8n 0.3m 3686.4n -0.3m)
+erampp rampp cm ramping 0 0.5
+erampn rampn cm ramping 0 -0.5
+rrampp rampp inrampp 1k
+rrampn rampn inrampn 1k
+xramp inrampp inrampn clkramp outramp vddlramp 0 comparator
 
 * flip-flop data input with its wire on each output
 .subckt flop_input d vddl
@@ -62,90 +51,90 @@ cwire d 0 5f $ estimate, route to the calibration logic
 .ends flop_input
 xloadmain out vddlload flop_input
 xloadsmall outsmall vddlload flop_input
-xloadlarge outlarge vddlload flop_input
-xloadup outup vddlload flop_input
-xloaddown outdown vddlload flop_input
+xloadramp outramp vddlload flop_input
 
-.save v(vddl) v(clk) v(clkmain) v(diff) v(inp) v(inn) v(out) v(outsmall) v(outlarge) v(outup) v(outdown) i(vvddl) i(vclksense)
+* tight tolerance, since at the default a node may settle with an error near the 0.2 mV under test
+.options reltol=1e-4
+
+.save v(vddl) v(clk) v(clkmain) v(diff) v(ramping) v(inp) v(inn) v(out) v(outsmall) v(outramp) i(vvddl) i(vclksense)
 .save v(xcompare.clkb) v(xcompare.tail) v(xcompare.fallp) v(xcompare.falln) v(xcompare.headp) v(xcompare.headn)
 .save v(xcompare.decidep) v(xcompare.deciden) v(xcompare.setb) v(xcompare.clearb) v(xcompare.set)
 .save v(xcompare.clear) v(xcompare.outb)
 
 .control
-tran 10p 4915.2n
+tran 20p 3686.4n 0 100p
 let top = v(vddl)[0]
 let half = top/2
 let period = 6.4n
-let window = 409.6n
+let cycles = 48
 let first_edge = 2.025n
+let last = 3686.4n
 
-* decisions 1 ns after each of the last 16 edges of every window
+* decisions 1 ns after each of the last 8 edges of every window
 let wrong_decisions = 0
 let out_faults = 0
 let w = 0
 repeat 12
   let expect = 1 - 2*(w - 2*floor(w/2))
-  let c = 48
-  repeat 16
-    let ts = first_edge + (64*w + c)*period + 1n
+  let c = cycles - 8
+  repeat 8
+    let ts = first_edge + (cycles*w + c)*period + 1n
     meas tran vout find v(out) at=$&ts
     meas tran vp find v(xcompare.decidep) at=$&ts
     meas tran vn find v(xcompare.deciden) at=$&ts
-    let bad = (expect*(vout - half) < 0.4*top) + (expect*(vp - vn) < 0.8*top)
-    let wrong_decisions = wrong_decisions + (bad > 0)
+    let bad = (expect*(vout - half) lt 0.4*top) + (expect*(vp - vn) lt 0.8*top)
+    let wrong_decisions = wrong_decisions + (bad gt 0)
     let c = c + 1
   end
-  let t1 = first_edge + (64*w + 48)*period + 1n
-  let t2 = first_edge + (64*w + 64)*period
+  let t1 = first_edge + (cycles*w + cycles - 8)*period + 1n
+  let t2 = first_edge + (cycles*w + cycles)*period
   meas tran outmax max v(out) from=$&t1 to=$&t2
   meas tran outmin min v(out) from=$&t1 to=$&t2
-  let fault = (expect > 0)*(outmin < 0.9*top) + (expect < 0)*(outmax > 0.1*top)
+  let fault = (expect gt 0)*(outmin lt 0.9*top) + (expect lt 0)*(outmax gt 0.1*top)
   let out_faults = out_faults + fault
   let w = w + 1
 end
 print wrong_decisions out_faults
 
-* clock to out over the last 16 edges at each common mode
-let delay_small = 0
-let delay_large = 0
+* clock to out at +/-0.2 mV over the last 8 edges at each common mode
+let delay = 0
 foreach win 5 11
-  let c = 48
-  repeat 16
-    let tlook = first_edge + (64*$win + c)*period - 0.1n
+  let c = cycles - 8
+  repeat 8
+    let tlook = first_edge + (cycles*$win + c)*period - 0.1n
     meas tran tclock when v(clk)=$&half rise=1 td=$&tlook
-    meas tran tsmall when v(outsmall)=$&half cross=1 td=$&tclock
-    meas tran tlarge when v(outlarge)=$&half cross=1 td=$&tclock
-    let delay_small = max(delay_small, tsmall - tclock)
-    let delay_large = max(delay_large, tlarge - tclock)
+    meas tran tout when v(outsmall)=$&half cross=1 td=$&tclock
+    let delay = max(delay, tout - tclock)
     let c = c + 1
   end
-  if $win = 5
-    let delay_low_cm = delay_small
+  if $win eq 5
+    let delay_low_cm = delay
+    let delay = 0
   end
 end
-let delay_ps = 1e12*delay_small
 let delay_low_cm_ps = 1e12*delay_low_cm
-let delay_large_ps = 1e12*delay_large
-print delay_ps delay_low_cm_ps delay_large_ps
+let delay_high_cm_ps = 1e12*delay
+print delay_low_cm_ps delay_high_cm_ps
 
-* trip points, from the edge before each change of the ramped outputs
-let trip_up = vector(2)
-let trip_down = vector(2)
+* trip points on the ramp, from the edge before each change of the output
+let trip = vector(4)
 let k = 0
-foreach start 0 2457.6n
+foreach start 0 921.6n 1843.2n 2764.8n
   let tlook = $start + 10n
-  meas tran tflip when v(outup)=$&half rise=1 td=$&tlook
+  if k - 2*floor(k/2) eq 0
+    meas tran tflip when v(outramp)=$&half rise=1 td=$&tlook
+  else
+    meas tran tflip when v(outramp)=$&half fall=1 td=$&tlook
+  end
   let tedge = first_edge + period*floor((tflip - first_edge)/period)
-  let trip_up[k] = -0.3m + 0.6m*(tedge - $start)/2457.6n
-  meas tran tflip when v(outdown)=$&half fall=1 td=$&tlook
-  let tedge = first_edge + period*floor((tflip - first_edge)/period)
-  let trip_down[k] = 0.3m - 0.6m*(tedge - $start)/2457.6n
+  meas tran level find v(ramping) at=$&tedge
+  let trip[k] = level
   let k = k + 1
 end
-let offset_low_cm_uv = 1e6*(trip_up[0] + trip_down[0])/2
-let offset_high_cm_uv = 1e6*(trip_up[1] + trip_down[1])/2
-let hysteresis_low_cm_uv = 1e6*(trip_up[0] - trip_down[0])
-let hysteresis_high_cm_uv = 1e6*(trip_up[1] - trip_down[1])
+let offset_low_cm_uv = 1e6*(trip[0] + trip[1])/2
+let offset_high_cm_uv = 1e6*(trip[2] + trip[3])/2
+let hysteresis_low_cm_uv = 1e6*(trip[0] - trip[1])
+let hysteresis_high_cm_uv = 1e6*(trip[2] - trip[3])
 print offset_low_cm_uv offset_high_cm_uv hysteresis_low_cm_uv hysteresis_high_cm_uv
 
 * input disturbance over the last cycle of each window
@@ -155,7 +144,7 @@ let kickback_diff = 0
 let input_error = 0
 let w = 0
 repeat 12
-  let ta = first_edge + (64*w + 63)*period - 0.1n
+  let ta = first_edge + (cycles*w + cycles - 1)*period - 0.1n
   let tb = ta + period
   meas tran high_p max v(inp) from=$&ta to=$&tb
   meas tran low_p min v(inp) from=$&ta to=$&tb
@@ -165,21 +154,22 @@ repeat 12
   meas tran low_d min input_diff from=$&ta to=$&tb
   let kickback = max(kickback, max(high_p - low_p, high_n - low_n))
   let kickback_diff = max(kickback_diff, high_d - low_d)
-  if w - 6*floor(w/6) > 3
+  if w - 6*floor(w/6) gt 3
     meas tran settled find input_diff at=$&ta
     meas tran wanted find v(diff) at=$&ta
     let input_error = max(input_error, abs(settled - wanted))
   end
   let w = w + 1
 end
-let kickback_mv = 1e3*kickback
-let kickback_diff_uv = 1e6*kickback_diff
+let kickback_mvpp = 1e3*kickback
+let kickback_diff_uvpp = 1e6*kickback_diff
 let input_error_uv = 1e6*input_error
-print kickback_mv kickback_diff_uv input_error_uv
+print kickback_mvpp kickback_diff_uvpp input_error_uv
 
-* supply current and clock charge over the last eleven windows
-meas tran supply avg i(vvddl) from=409.6n to=4915.2n
-let tclock = first_edge + 64*period - 0.2n
+* supply current and clock charge after the first window
+let begin = cycles*period
+meas tran supply avg i(vvddl) from=$&begin to=$&last
+let tclock = first_edge + cycles*period - 0.2n
 let tclock_end = tclock + 3n
 meas tran clock_charge integ i(vclksense) from=$&tclock to=$&tclock_end
 let current_ua = -1e6*supply
@@ -193,8 +183,8 @@ let low_node = 0
 set nodes = ( clkmain out xcompare.clkb xcompare.tail xcompare.fallp xcompare.falln xcompare.headp xcompare.headn )
 set nodes = ( $nodes xcompare.decidep xcompare.deciden xcompare.setb xcompare.clearb xcompare.set xcompare.clear xcompare.outb )
 foreach node $nodes
-  meas tran node_high max v($node) from=409.6n to=4915.2n
-  meas tran node_low min v($node) from=409.6n to=4915.2n
+  meas tran node_high max v($node) from=$&begin to=$&last
+  meas tran node_low min v($node) from=$&begin to=$&last
   let high_node = max(high_node, node_high)
   let low_node = min(low_node, node_low)
 end

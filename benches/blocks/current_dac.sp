@@ -35,8 +35,8 @@ rcode9 level9 code9 100
 
 xdut code0 code1 code2 code3 code4 code5 code6 code7 code8 code9 iref out vddcell vddlcell 0 current_dac
 
-* the default trapezoidal rule leaves the output current drifting by several LSB for 100 ns after a
-* step, away from the operating point of the new code; gear integration does not
+* gear integration, because the default trapezoidal rule leaves the output current more than
+* one LSB away from the new code's operating point 150 ns after a step
 .options method=gear
 
 .control
