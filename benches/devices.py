@@ -1,6 +1,6 @@
 #!/usr/bin/env python3
-"""The devices bench: the worst voltages and currents of every kit device of the lane in DC,
-with the tails running and in burst idle."""
+"""The devices bench: the worst voltages and currents of every kit device of the lane, sampled
+every 50 ps on static and then live data with the tails running, and in burst idle."""
 
 import argparse
 import os
@@ -8,13 +8,18 @@ import pathlib
 import re
 import sys
 
+import numpy as np
+
 ROOT = pathlib.Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
 from smitx import bench, flatten, lanedeck, measure, raw, spice  # noqa: E402
 
 NOMINAL = (712, 320, bench.FFE_PRE, bench.FFE_POST)
-STATES = ("live", "idle")
+STEP = 50e-12
+IDLE_AT = 20e-9
+STOP = 24e-9
+WINDOWS = {"running": (lanedeck.TX_ON + 1e-9, IDLE_AT), "idle": (IDLE_AT + 2e-9, STOP)}
 
 
 def expand_includes(text):
@@ -40,10 +45,11 @@ def worst(devices, states):
             return 0.0
         key = f"v({node})"
         if key not in state:
-            raise spice.SimulationError(f"no voltage for node {node} in the operating point")
-        return float(state[key][0])
+            raise spice.SimulationError(f"no voltage for node {node} in the run")
+        return np.asarray(state[key], dtype=float)
 
-    def record(name, value, device, higher=True):
+    def record(name, values, device, higher=True):
+        value = float(np.max(values)) if higher else float(np.min(values))
         if (value > figures[name]) if higher else (value < figures[name]):
             figures[name] = value
             where[name] = device
@@ -64,12 +70,12 @@ def worst(devices, states):
                 collector = f"i(@q.{path}.qnpn13g2[ic])"
                 if base not in state or collector not in state:
                     raise spice.SimulationError(f"no currents saved for {path}")
-                record("npn_ic_per_emitter_max_ma", float(state[collector][0]) / values["nx"] * 1e3, (path, label))
-                record("npn_ib_min_ua", float(state[base][0]) * 1e6, (path, label), higher=False)
+                record("npn_ic_per_emitter_max_ma", np.asarray(state[collector]) / values["nx"] * 1e3, (path, label))
+                record("npn_ib_min_ua", np.asarray(state[base]) * 1e6, (path, label), higher=False)
             else:
                 counted["mos"] += 1
-                terminals = list(v.values())
-                spread = max(terminals) - min(terminals)
+                terminals = np.broadcast_arrays(*v.values())
+                spread = np.max(terminals, axis=0) - np.min(terminals, axis=0)
                 name = "mos_lv_max_v" if "_lv_" in kind else "mos_hv_max_v"
                 record(name, spread, (path, label))
     if counted["npn"] == 0:
@@ -87,20 +93,24 @@ def main(argv=None):
     try:
         folder = spice.prepare(folder)
         control = "\n".join([
-            ".option savecurrents",
+            ".option savecurrents interp",
             ".control",
             "set filetype=binary",
-            "op",
-            "write live.raw",
-            "alter vtxon dc=0",
-            "op",
-            "write idle.raw",
+            f"tran {STEP:.3g} {STOP:.4g}",
+            "write devices.raw",
             ".endc",
         ])
-        deck = lanedeck.build_deck(args.corner, folder, NOMINAL, control, set(args.standin), steady=True)
+        deck = lanedeck.build_deck(args.corner, folder, NOMINAL, control, set(args.standin), idle_at=IDLE_AT)
         spice.run(deck, folder, name="devices")
         devices = flatten.devices(expand_includes(deck))
-        states = {state: raw.read(folder / f"{state}.raw") for state in STATES}
+        data = raw.read(folder / "devices.raw")
+        time = data["time"]
+        states = {}
+        for label, (start, stop) in WINDOWS.items():
+            inside = (time >= start) & (time <= stop)
+            if inside.sum() < 2:
+                raise spice.SimulationError(f"the run holds no samples in the {label} window")
+            states[label] = {key: value[inside] for key, value in data.items()}
         figures, where = worst(devices, states)
     except (spice.SimulationError, flatten.NetlistError, measure.MeasureError, raw.RawError) as exc:
         print(f"error: {exc}", file=sys.stderr)

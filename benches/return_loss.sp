@@ -1,6 +1,4 @@
 output stage return loss
-.param itotal=16.7m isink=2.5m
-.param iin={itotal/100}
 .param high={vdd-0.88} low={vdd-1.18}
 
 vvdd vdd 0 {vdd}
@@ -11,17 +9,21 @@ xpadp padp vdd 0 pad
 xpadn padn vdd 0 pad
 xbare prep pren mainp mainn postp postn barepre baremain barepost baresink ibkeep tx_on barep baren vdd 0 output_stage
 
-* tap bias input diode and currents
+* tap bias input diode and the typical currents, recalibrated below for the corner
 xmtap ibkeep ibkeep vdd vdd sg13_hv_pmos w=2u l=1u ng=1 m=32 as=0.68p ad=0.68p ps=4.68u pd=4.68u
-iin ibkeep 0 {iin}
-ipre vdd ibpre {iin*1/32}
-imain vdd ibmain {iin*21/32}
-ipost vdd ibpost {iin*10/32}
-isinkdac ibsink 0 {isink/100}
-ibarepre vdd barepre {iin*1/32}
-ibaremain vdd baremain {iin*21/32}
-ibarepost vdd barepost {iin*10/32}
-ibaresink baresink 0 {isink/100}
+iin ibkeep 0 167u
+ipre vdd ibpre 5.22u
+imain vdd ibmain 109.6u
+ipost vdd ibpost 52.2u
+isinkdac ibsink 0 25.2u
+ibarepre vdd barepre 5.22u
+ibaremain vdd baremain 109.6u
+ibarepost vdd barepost 52.2u
+ibaresink baresink 0 25.2u
+
+* copy of the termination for the calibration
+ireplica 0 replica 1m
+xrreplica replica 0 0 rsil w=10u l=64.56u
 
 * static data with padp low
 vprep prep_source 0 {low}
@@ -43,6 +45,27 @@ idiff padn padp dc 0 ac 1
 iprobe 0 barep dc 0 ac 1
 
 .control
+
+* total tail for 400 mV per side into the termination and a 50 ohm line, sink for vdd - 0.5 V
+op
+let term = v(replica)/1m
+let total = 0.4*(term+50)/(50*term)
+let unit = total/3200
+let sink_current = (0.5/term-total/2)/100
+let in_current = total/100
+let pre_current = unit
+let main_current = unit*21
+let post_current = unit*10
+alter iin dc = $&in_current
+alter ipre dc = $&pre_current
+alter imain dc = $&main_current
+alter ipost dc = $&post_current
+alter isinkdac dc = $&sink_current
+alter ibarepre dc = $&pre_current
+alter ibaremain dc = $&main_current
+alter ibarepost dc = $&post_current
+alter ibaresink dc = $&sink_current
+
 ac dec 50 10meg 4g
 let zdd = v(padp)-v(padn)
 let reflection = (zdd-100)/(zdd+100)

@@ -8,14 +8,19 @@ xmtrackp track state tracktop vddl sg13_lv_pmos w=1.2u l=0.13u ng=1 as=0.408p ad
 xmtrackn track state gnd gnd sg13_lv_nmos w=0.6u l=0.13u ng=1 as=0.204p ad=0.204p ps=1.88u pd=1.88u $ clears track once state has risen
 
 * precharged stage
+* xmholdp and the state keeper give charge and state a path in DC, without which the operating
+* point of three dividers in a chain does not converge at the cold corner
 xmchargep charge clk vddl vddl sg13_lv_pmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u $ a whole low phase to precharge, small clock kick
 xmchargen charge track chargefoot gnd sg13_lv_nmos w=3u l=0.13u ng=1 as=1.02p ad=1.02p ps=6.68u pd=6.68u $ fast discharge, its gate and source damp the kicks on track and chargefoot
 xmchargec chargefoot clk gnd gnd sg13_lv_nmos w=1.2u l=0.13u ng=1 as=0.408p ad=0.408p ps=3.08u pd=3.08u $ discharge speed against the kick on chargefoot
+xmholdp charge state vddl vddl sg13_lv_pmos w=0.15u l=1u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u $ weak, gives way to the discharge
 
 * output stage
 xmstatep state charge vddl vddl sg13_lv_pmos w=2.4u l=0.13u ng=1 as=0.816p ad=0.816p ps=5.48u pd=5.48u $ speeds the two-step rise
 xmstatec state clk statefoot gnd sg13_lv_nmos w=1.4u l=0.13u ng=1 as=0.476p ad=0.476p ps=3.48u pd=3.48u $ slows the one-step fall to match, equal q delays
 xmstaten statefoot charge gnd gnd sg13_lv_nmos w=1.4u l=0.13u ng=1 as=0.476p ad=0.476p ps=3.48u pd=3.48u $ matches xmstatec
+xmkeepp state drive1 vddl vddl sg13_lv_pmos w=0.15u l=1u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u $ weak, gives way to the toggle
+xmkeepn state drive1 gnd gnd sg13_lv_nmos w=0.15u l=1u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u $ weak, gives way to the toggle
 
 * q buffer for 300 fF
 xmdrive1p drive1 state vddl vddl sg13_lv_pmos w=4u l=0.13u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u $ weak side, slows the early q rise

@@ -25,34 +25,41 @@ def conditions(corner_name):
     return vdd, vddl
 
 
-def supplies():
-    """Both supplies through a small source resistance into a bypass capacitor.
+def supplies(vdd=None, vddl=None, ramp=None):
+    """Both supplies through a small source resistance into a bypass capacitor, steady or
+    ramping up from zero over a given time.
 
     An ideal source straight on vddl stalled the time step as 32 flip-flops switched
     together; the resistance and bypass are what a real supply has anyway."""
-    return ("vvdd vddsource 0 {vdd}\nrvdd vddsource vdd 0.02\ncvdd vdd 0 1n\n"
-            "vvddl vddlsource 0 {vddl}\nrvddl vddlsource vddl 0.1\ncvddl vddl 0 100p\n")
+    if ramp is None:
+        sources = "vvdd vddsource 0 {vdd}\nvvddl vddlsource 0 {vddl}\n"
+    else:
+        sources = (f"vvdd vddsource 0 pwl(0 0 {ramp:.4g} {vdd:.4f})\n"
+                   f"vvddl vddlsource 0 pwl(0 0 {ramp:.4g} {vddl:.4f})\n")
+    return (sources + "rvdd vddsource vdd 0.02\ncvdd vdd 0 1n\n"
+            "rvddl vddlsource vddl 0.1\ncvddl vddl 0 100p\n")
 
 
-def clocks(vdd, start=50e-12, edge=25e-12, swing=0.8):
-    """The 2.5 GHz quadrature as two CML pairs, each line from 50 ohm, Q 90 degrees behind I."""
-    low = vdd - swing
+def clocks(vdd, start=50e-12, edge=25e-12, swing=0.8, reference="0"):
+    """The 2.5 GHz quadrature as two CML pairs, each line from 50 ohm, Q 90 degrees behind I.
+
+    The lines swing below vdd; with a reference node (the supply source) they follow it up
+    while the supply ramps."""
+    high = 0.0 if reference != "0" else vdd
+    low = high - swing
     width = CLOCK_PERIOD / 2 - edge
     lines = []
     for name, delay in (("i", start), ("q", start + CLOCK_PERIOD / 4)):
         pulse = f"{delay:.4g} {edge:.4g} {edge:.4g} {width:.4g} {CLOCK_PERIOD:.4g}"
-        lines.append(f"vck{name}p src{name}p 0 pulse({low:.4f} {vdd:.4f} {pulse})")
-        lines.append(f"vck{name}n src{name}n 0 pulse({vdd:.4f} {low:.4f} {pulse})")
+        lines.append(f"vck{name}p src{name}p {reference} pulse({low:.4f} {high:.4f} {pulse})")
+        lines.append(f"vck{name}n src{name}n {reference} pulse({high:.4f} {low:.4f} {pulse})")
         lines.append(f"rck{name}p src{name}p ck{name}p 50")
         lines.append(f"rck{name}n src{name}n ck{name}n 50")
     return "\n".join(lines) + "\n"
 
 
 def reference_current(start=0.2e-9, rise=0.5e-9, steady=False):
-    """100 uA with a 10 Mohm source resistance, with a real turn-on edge or already on.
-
-    The current DACs' mirror gates settle over a microsecond after the reference turns on,
-    so benches of a running lane start from an operating point with the reference on."""
+    """100 uA with a 10 Mohm source resistance, with a real turn-on edge or already on."""
     if steady:
         return "iiref vdd iref dc 100u\nriref vdd iref 10meg\n"
     return (f"iiref vdd iref pwl(0 0 {start:.4g} 0 {start + rise:.4g} 100u)\n"
@@ -65,24 +72,27 @@ def code_sources(prefix, value, bits, vddl):
     return "".join(f"v{prefix}{k} {prefix}{k} 0 {vddl if (value >> k) & 1 else 0}\n" for k in range(bits))
 
 
-def far_end(vdd, near=("padp", "padn"), far=("farp", "farn"), rx=("rxp", "rxn"), balanced=True):
+def far_end(vdd, near=("padp", "padn"), far=("farp", "farn"), rx=("rxp", "rxn"), precharged=True):
     """Channel, a pad cell per side on the receiver's own supply, coupling and terminations.
 
-    Balanced, the coupling capacitors start equal: both far pads are held at the expected pad
-    common mode while the operating point is found."""
+    Precharged, each coupling capacitor carries the expected pad common mode from the start
+    (a source in series stands for its charge), so both start equal and a lane that powers
+    up in a few nanoseconds sees the same far end as one that has run for a millisecond."""
     level = vdd - 0.5
-    hold = f".ic v({far[0]})={level:.4f} v({far[1]})={level:.4f}\n" if balanced else ""
-    return (
-        f"xchannel {near[0]} {near[1]} {far[0]} {far[1]} 0 channel\n"
-        "vvddrx vddrx 0 {vdd}\n"
-        f"xfarpadp {far[0]} vddrx 0 pad\n"
-        f"xfarpadn {far[1]} vddrx 0 pad\n"
-        f"ccouplep {far[0]} {rx[0]} {FAR_END_COUPLING}\n"
-        f"ccouplen {far[1]} {rx[1]} {FAR_END_COUPLING}\n"
-        f"rtermp {rx[0]} 0 50\n"
-        f"rtermn {rx[1]} 0 50\n"
-        + hold
-    )
+    lines = [
+        f"xchannel {near[0]} {near[1]} {far[0]} {far[1]} 0 channel",
+        "vvddrx vddrx 0 {vdd}",
+        f"xfarpadp {far[0]} vddrx 0 pad",
+        f"xfarpadn {far[1]} vddrx 0 pad",
+    ]
+    for side, (f, r) in zip("pn", zip(far, rx)):
+        if precharged:
+            lines.append(f"vcharge{side} {f} charge{side} {level:.4f}")
+            lines.append(f"ccouple{side} charge{side} {r} {FAR_END_COUPLING}")
+        else:
+            lines.append(f"ccouple{side} {f} {r} {FAR_END_COUPLING}")
+        lines.append(f"rterm{side} {r} 0 50")
+    return "\n".join(lines) + "\n"
 
 
 def word_source(folder, word_list, vddl, clock="clk_ser", prefix="d"):

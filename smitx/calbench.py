@@ -15,7 +15,10 @@ COMMON_PERIODS = 2
 MEASURE_PERIODS = 8
 # the comparator samples 100 ps before the ones run ends, where the detectors are read
 CLOCK_PHASE = (RUN - 1) * bench.UI
+# the comparator takes up to 0.7 ns on a 0.2 mV input at the slow corner
+DECISION_DELAY = 1.5e-9
 SINK_INITIAL = 320
+MAX_STEP = 50e-12
 PROBES = {"peakp": "xdriver.peakp", "peakn": "xdriver.peakn", "cm": "xdriver.vcm",
           "thrpk": "xdriver.thrpk", "thrcm": "xdriver.thrcm"}
 REPEAT_TOLERANCE = 50e-6
@@ -49,10 +52,11 @@ def static_cml(name, plus, minus, vdd):
             f"r{name}p src{name}p {plus} 100\nr{name}n src{name}n {minus} 100\n")
 
 
-def comparator_clock(vddl):
-    width = 0.5e-9
-    return (f"vcmpclk cmpclk 0 pulse(0 {vddl:.4f} {START + CLOCK_PHASE:.6g} 20p 20p "
-            f"{width:.4g} {PATTERN:.6g})\n")
+def comparator_clock(vddl, edge=50e-12):
+    """The word clock: 156.25 MHz, one edge a pattern period, 50 ps edges from 100 ohm."""
+    width = PATTERN / 2 - edge
+    return (f"vcmpclk cmpclksource 0 pulse(0 {vddl:.4f} {START + CLOCK_PHASE:.6g} {edge:.4g} {edge:.4g} "
+            f"{width:.4g} {PATTERN:.6g})\nrcmpclk cmpclksource cmpclk 100\n")
 
 
 def deck(corner, netlist_text):
@@ -77,7 +81,7 @@ def deck(corner, netlist_text):
         f"+ {mods}",
         f"+ {sinks}",
         "+ pre0 pre1 pre2 post0 post1 post2 post3 sel0 sel1 swap cmpclk cmpout padp padn vtail vdd vddl 0 driver",
-        bench.far_end(vdd, balanced=False),
+        bench.far_end(vdd, precharged=False),
         ".save v(cmpout) v(padp) v(padn) " + " ".join(f"v({node})" for node in PROBES.values()),
     ]
     parts = [f"smitx calibration at {corner}", spice.corner_header(corner), netlist_text,
@@ -108,7 +112,7 @@ class CalibrationBench:
         self._set("sel", select, 2)
         self.session.command(f"alter vswap dc={self.vddl if swap else 0}")
         stop = START + periods * PATTERN
-        self.session.command(f"tran 10p {stop:.6g}")
+        self.session.command(f"tran {MAX_STEP:.3g} {stop:.6g}")
         data = {"time": self.session.vector("time")}
         for name in ["cmpout", "padp", "padn"]:
             data[name] = self.session.vector(name)
@@ -122,8 +126,8 @@ class CalibrationBench:
         data = self.run(select, swap, modulation, sink, periods)
         t = data["time"]
         last = START + (periods - 1) * PATTERN + CLOCK_PHASE
-        decision = int(measure.sample(t, data["cmpout"], last + 0.4e-9) > self.vddl / 2)
-        earlier = int(measure.sample(t, data["cmpout"], last - PATTERN + 0.4e-9) > self.vddl / 2)
+        decision = int(measure.sample(t, data["cmpout"], last + DECISION_DELAY) > self.vddl / 2)
+        earlier = int(measure.sample(t, data["cmpout"], last - PATTERN + DECISION_DELAY) > self.vddl / 2)
         probes = {key: float(measure.sample(t, data[key], last)) for key in PROBES}
         self.results[(select, swap, modulation, sink)] = (decision, earlier, probes)
         return decision

@@ -14,7 +14,7 @@ rclkdelay clksrc clkdelay 100
 rclkramp clksrc clkramp 100
 
 * inputs from dividers, 50 kohm and 1 pF on each side
-* six 307.2 ns windows at each common mode: +100, -100, +5, -5, +0.2 and -0.2 mV
+* windows of 307.2 ns at +100, -100, +5, -5, +0.2 and -0.2 mV, at 0.5 V and then 0.85 V common mode
 vcm cm 0 pwl(0 0.5 1843.2n 0.5 1844.2n 0.85)
 vdiff diff 0 pwl(0 100m 307.2n 100m 308.2n -100m 614.4n -100m 615.4n 5m 921.6n 5m 922.6n -5m
 + 1228.8n -5m 1229.8n 0.2m 1536n 0.2m 1537n -0.2m 1843.2n -0.2m 1844.2n 100m 2150.4n 100m 2151.4n -100m
@@ -25,7 +25,8 @@ rsrcp srcp inp 50k
 rsrcn srcn inn 50k
 cinp inp 0 1p
 cinn inn 0 1p
-xcompare inp inn clkmain out vddl 0 comparator
+vground ground 0 0 $ cell ground, read back as a node
+xcompare inp inn clkmain out vddl ground comparator
 
 * delay, +/-0.2 mV from a low impedance, the sign changing in each low phase
 vsmall small 0 pulse(-0.1m 0.1m 0.4n 25p 25p 6.375n 12.8n)
@@ -59,7 +60,7 @@ xloadramp outramp vddlload flop_input
 .save v(vddl) v(clk) v(clkmain) v(diff) v(ramping) v(inp) v(inn) v(out) v(outsmall) v(outramp) i(vvddl) i(vclksense)
 .save v(xcompare.clkb) v(xcompare.tail) v(xcompare.fallp) v(xcompare.falln) v(xcompare.headp) v(xcompare.headn)
 .save v(xcompare.decidep) v(xcompare.deciden) v(xcompare.setb) v(xcompare.clearb) v(xcompare.set)
-.save v(xcompare.clear) v(xcompare.outb)
+.save v(xcompare.clear) v(xcompare.outb) v(xcompare.setpull) v(xcompare.clearpull) v(ground)
 
 .control
 tran 20p 3686.4n 0 100p
@@ -177,17 +178,38 @@ let power_uw = current_ua*top
 let clock_current_ua = 1e6*clock_charge/period
 print current_ua power_uw clock_current_ua
 
-* widest voltage across the cell's devices
-let high_node = top
-let low_node = 0
-set nodes = ( clkmain out xcompare.clkb xcompare.tail xcompare.fallp xcompare.falln xcompare.headp xcompare.headn )
-set nodes = ( $nodes xcompare.decidep xcompare.deciden xcompare.setb xcompare.clearb xcompare.set xcompare.clear xcompare.outb )
-foreach node $nodes
-  meas tran node_high max v($node) from=$&begin to=$&last
-  meas tran node_low min v($node) from=$&begin to=$&last
-  let high_node = max(high_node, node_high)
-  let low_node = min(low_node, node_low)
+* largest voltage across two terminals of one device in the cell
+set first = ( xcompare.clear xcompare.clear xcompare.clear xcompare.clear xcompare.clear xcompare.clearb )
+set first = ( $first xcompare.clearb xcompare.clearb xcompare.clearpull xcompare.clearpull xcompare.clearpull clkmain )
+set first = ( $first clkmain clkmain clkmain clkmain clkmain xcompare.clkb )
+set first = ( $first xcompare.clkb xcompare.clkb xcompare.clkb xcompare.clkb xcompare.clkb xcompare.deciden )
+set first = ( $first xcompare.deciden xcompare.deciden xcompare.deciden xcompare.deciden xcompare.decidep xcompare.decidep )
+set first = ( $first xcompare.decidep xcompare.decidep xcompare.decidep xcompare.falln xcompare.falln xcompare.falln )
+set first = ( $first xcompare.falln xcompare.falln xcompare.fallp xcompare.fallp xcompare.fallp xcompare.fallp )
+set first = ( $first xcompare.fallp ground ground ground ground ground )
+set first = ( $first ground ground ground ground ground xcompare.headn )
+set first = ( $first xcompare.headn xcompare.headp inn inp out out )
+set first = ( $first out xcompare.outb xcompare.outb xcompare.set xcompare.set xcompare.set )
+set first = ( $first xcompare.setb xcompare.setpull )
+set second = ( xcompare.clearb xcompare.clearpull ground out vddl xcompare.deciden )
+set second = ( $second ground vddl ground xcompare.outb vddl xcompare.clkb )
+set second = ( $second xcompare.falln xcompare.fallp ground xcompare.tail vddl xcompare.deciden )
+set second = ( $second xcompare.decidep ground xcompare.headn xcompare.headp vddl xcompare.decidep )
+set second = ( $second ground xcompare.headn xcompare.headp vddl ground xcompare.headn )
+set second = ( $second xcompare.headp xcompare.setb vddl ground xcompare.headn inn )
+set second = ( $second xcompare.tail vddl ground xcompare.headp inp xcompare.tail )
+set second = ( $second vddl xcompare.headn xcompare.headp inn inp out )
+set second = ( $second xcompare.outb xcompare.set xcompare.setb xcompare.setpull xcompare.tail xcompare.headp )
+set second = ( $second vddl vddl xcompare.tail xcompare.tail xcompare.outb xcompare.setpull )
+set second = ( $second vddl xcompare.set vddl xcompare.setb xcompare.setpull vddl )
+set second = ( $second vddl vddl )
+let lv_peak = 0
+let k = 1
+repeat 68
+  set a = $first[$&k]
+  set b = $second[$&k]
+  let lv_peak = max(lv_peak, vecmax(abs(v($a) - v($b))))
+  let k = k + 1
 end
-let lv_peak = high_node - low_node
 print lv_peak
 .endc

@@ -1,9 +1,7 @@
 output stage unit bench
-.param itotal=16.7m isink=2.5m
-.param pre_units=1 main_units=21 post_units=10
-.param iin={itotal/100}
 .param high={vdd-0.88} low={vdd-1.18}
 
+* supplies, with a meter on the block
 vvdd vdd 0 {vdd}
 vblock vdd block_vdd 0
 
@@ -11,15 +9,21 @@ xdut prep pren mainp mainn postp postn ibpre ibmain ibpost ibsink ibkeep tx_on p
 xpadp padp vdd 0 pad
 xpadn padn vdd 0 pad
 
-* tap bias input diode and currents
+* tap bias input diode and the typical currents, recalibrated below for the corner
 xmtap ibkeep ibkeep vdd vdd sg13_hv_pmos w=2u l=1u ng=1 m=32 as=0.68p ad=0.68p ps=4.68u pd=4.68u
-iin ibkeep 0 {iin}
-ipre vdd ibpre {iin*pre_units/32}
-imain vdd ibmain {iin*main_units/32}
-ipost vdd ibpost {iin*post_units/32}
-isinkdac ibsink 0 {isink/100}
+iin ibkeep 0 167u
+ipre vdd ibpre 5.22u
+imain vdd ibmain 109.6u
+ipost vdd ibpost 52.2u
+isinkdac ibsink 0 25.2u
+
+* copy of the termination for the calibration
+ireplica 0 replica 1m
+xrreplica replica 0 0 rsil w=10u l=64.56u
 
 * channel
+* The lines set fewer breakpoints than by default, and gear integration is used below, because
+* the default settings collapse the time step once the wake transient reaches the far end.
 tlinep padp 0 farp 0 z0=50 td=2n rel=10 abs=10
 tlinen padn 0 farn 0 z0=50 td=2n rel=10 abs=10
 ccouplep farp loadp 10n
@@ -49,6 +53,40 @@ vbitpre bitpre 0 pwl(
 + 17900p 0 17925p 1 18000p 1 18025p 0 18300p 0 18325p 1 18400p 1 18425p 0 18500p 0 18525p 1
 + 18700p 1 18725p 0 18900p 0 18925p 1 19200p 1 19225p 0 19300p 0 19325p 1 19400p 1 19425p 0
 + 19500p 0 19525p 1 19600p 1 19625p 0 19800p 0 19825p 1 20300p 1 20325p 0 20400p 0 20425p 1
++ 20500p 1 20525p 0 20900p 0 20925p 1 21200p 1 21225p 0 21500p 0 21525p 1 21600p 1 21625p 0
++ 21800p 0 21825p 1 21900p 1 21925p 0 22100p 0 22125p 1 22300p 1 22325p 0 22400p 0 22425p 1
++ 22600p 1 22625p 0 22700p 0 22725p 1 22800p 1 22825p 0 22900p 0 22925p 1 23100p 1 23125p 0
++ 23200p 0 23225p 1 23600p 1 23625p 0 23700p 0 23725p 1 23900p 1 23925p 0 24200p 0 24225p 1
++ 24400p 1 24425p 0 24500p 0 24525p 1 24600p 1 24625p 0 24800p 0 24825p 1 24900p 1 24925p 0
++ 25000p 0 25025p 1 25300p 1 25325p 0 25400p 0 25425p 1 25700p 1 25725p 0 25900p 0 25925p 1
++ 26100p 1 26125p 0 26300p 0 26325p 1 26400p 1 26425p 0 26500p 0 26525p 1 26600p 1 26625p 0
++ 26700p 0 26725p 1 26800p 1 26825p 0 26900p 0 26925p 1 27600p 1 27625p 0 28200p 0 28225p 1
++ 28300p 1 28325p 0 28800p 0 28825p 1 29000p 1 29025p 0 29400p 0 29425p 1 29500p 1 29525p 0
++ 29600p 0 29625p 1 29700p 1 29725p 0 30000p 0 30025p 1 30400p 1 30425p 0 30600p 0 30625p 1
++ 30700p 1 30725p 0 31000p 0 31025p 1 31100p 1 31125p 0 31200p 0 31225p 1 31400p 1 31425p 0
++ 31600p 0 31625p 1 31900p 1 31925p 0 32000p 0 32025p 1 32100p 1 32125p 0 32200p 0 32225p 1
++ 32300p 1 32325p 0 32500p 0 32525p 1 33000p 1 33025p 0 33100p 0 33125p 1 33200p 1 33225p 0
++ 33600p 0 33625p 1 33900p 1 33925p 0 34200p 0 34225p 1 34300p 1 34325p 0 34500p 0 34525p 1
++ 34600p 1 34625p 0 34800p 0 34825p 1 35000p 1 35025p 0 35100p 0 35125p 1 35300p 1 35325p 0
++ 35400p 0 35425p 1 35500p 1 35525p 0 35600p 0 35625p 1 35800p 1 35825p 0 35900p 0 35925p 1
++ 36300p 1 36325p 0 36400p 0 36425p 1 36600p 1 36625p 0 36900p 0 36925p 1 37100p 1 37125p 0
++ 37200p 0 37225p 1 37300p 1 37325p 0 37500p 0 37525p 1 37600p 1 37625p 0 37700p 0 37725p 1
++ 38000p 1 38025p 0 38100p 0 38125p 1 38400p 1 38425p 0 38600p 0 38625p 1 38800p 1 38825p 0
++ 39000p 0 39025p 1 39100p 1 39125p 0 39200p 0 39225p 1 39300p 1 39325p 0 39400p 0 39425p 1
++ 39500p 1 39525p 0 39600p 0 39625p 1 40300p 1 40325p 0 40900p 0 40925p 1 41000p 1 41025p 0
++ 41500p 0 41525p 1 41700p 1 41725p 0 42100p 0 42125p 1 42200p 1 42225p 0 42300p 0 42325p 1
++ 42400p 1 42425p 0 42700p 0 42725p 1 43100p 1 43125p 0 43300p 0 43325p 1 43400p 1 43425p 0
++ 43700p 0 43725p 1 43800p 1 43825p 0 43900p 0 43925p 1 44100p 1 44125p 0 44300p 0 44325p 1
++ 44600p 1 44625p 0 44700p 0 44725p 1 44800p 1 44825p 0 44900p 0 44925p 1 45000p 1 45025p 0
++ 45200p 0 45225p 1 45700p 1 45725p 0 45800p 0 45825p 1 45900p 1 45925p 0 46300p 0 46325p 1
++ 46600p 1 46625p 0 46900p 0 46925p 1 47000p 1 47025p 0 47200p 0 47225p 1 47300p 1 47325p 0
++ 47500p 0 47525p 1 47700p 1 47725p 0 47800p 0 47825p 1 48000p 1 48025p 0 48100p 0 48125p 1
++ 48200p 1 48225p 0 48300p 0 48325p 1 48500p 1 48525p 0 48600p 0 48625p 1 49000p 1 49025p 0
++ 49100p 0 49125p 1 49300p 1 49325p 0 49600p 0 49625p 1 49800p 1 49825p 0 49900p 0 49925p 1
++ 50000p 1 50025p 0 50200p 0 50225p 1 50300p 1 50325p 0 50400p 0 50425p 1 50700p 1 50725p 0
++ 50800p 0 50825p 1 51100p 1 51125p 0 51300p 0 51325p 1 51500p 1 51525p 0 51700p 0 51725p 1
++ 51800p 1 51825p 0 51900p 0 51925p 1 52000p 1 52025p 0 52100p 0 52125p 1 52200p 1 52225p 0
++ 52300p 0 52325p 1 53000p 1 53025p 0
 + )
 vbitmain bitmain 0 pwl(
 + 0p 0.5 500p 0.5 525p 1 700p 1 725p 0 900p 0 925p 1 1000p 1 1025p 0 1100p 0 1125p 1 1200p 1
@@ -70,6 +108,40 @@ vbitmain bitmain 0 pwl(
 + 17900p 0 17925p 1 18000p 1 18025p 0 18300p 0 18325p 1 18400p 1 18425p 0 18500p 0 18525p 1
 + 18700p 1 18725p 0 18900p 0 18925p 1 19200p 1 19225p 0 19300p 0 19325p 1 19400p 1 19425p 0
 + 19500p 0 19525p 1 19600p 1 19625p 0 19800p 0 19825p 1 20300p 1 20325p 0 20400p 0 20425p 1
++ 20500p 1 20525p 0 20900p 0 20925p 1 21200p 1 21225p 0 21500p 0 21525p 1 21600p 1 21625p 0
++ 21800p 0 21825p 1 21900p 1 21925p 0 22100p 0 22125p 1 22300p 1 22325p 0 22400p 0 22425p 1
++ 22600p 1 22625p 0 22700p 0 22725p 1 22800p 1 22825p 0 22900p 0 22925p 1 23100p 1 23125p 0
++ 23200p 0 23225p 1 23600p 1 23625p 0 23700p 0 23725p 1 23900p 1 23925p 0 24200p 0 24225p 1
++ 24400p 1 24425p 0 24500p 0 24525p 1 24600p 1 24625p 0 24800p 0 24825p 1 24900p 1 24925p 0
++ 25000p 0 25025p 1 25300p 1 25325p 0 25400p 0 25425p 1 25700p 1 25725p 0 25900p 0 25925p 1
++ 26100p 1 26125p 0 26300p 0 26325p 1 26400p 1 26425p 0 26500p 0 26525p 1 26600p 1 26625p 0
++ 26700p 0 26725p 1 26800p 1 26825p 0 26900p 0 26925p 1 27600p 1 27625p 0 28200p 0 28225p 1
++ 28300p 1 28325p 0 28800p 0 28825p 1 29000p 1 29025p 0 29400p 0 29425p 1 29500p 1 29525p 0
++ 29600p 0 29625p 1 29700p 1 29725p 0 30000p 0 30025p 1 30400p 1 30425p 0 30600p 0 30625p 1
++ 30700p 1 30725p 0 31000p 0 31025p 1 31100p 1 31125p 0 31200p 0 31225p 1 31400p 1 31425p 0
++ 31600p 0 31625p 1 31900p 1 31925p 0 32000p 0 32025p 1 32100p 1 32125p 0 32200p 0 32225p 1
++ 32300p 1 32325p 0 32500p 0 32525p 1 33000p 1 33025p 0 33100p 0 33125p 1 33200p 1 33225p 0
++ 33600p 0 33625p 1 33900p 1 33925p 0 34200p 0 34225p 1 34300p 1 34325p 0 34500p 0 34525p 1
++ 34600p 1 34625p 0 34800p 0 34825p 1 35000p 1 35025p 0 35100p 0 35125p 1 35300p 1 35325p 0
++ 35400p 0 35425p 1 35500p 1 35525p 0 35600p 0 35625p 1 35800p 1 35825p 0 35900p 0 35925p 1
++ 36300p 1 36325p 0 36400p 0 36425p 1 36600p 1 36625p 0 36900p 0 36925p 1 37100p 1 37125p 0
++ 37200p 0 37225p 1 37300p 1 37325p 0 37500p 0 37525p 1 37600p 1 37625p 0 37700p 0 37725p 1
++ 38000p 1 38025p 0 38100p 0 38125p 1 38400p 1 38425p 0 38600p 0 38625p 1 38800p 1 38825p 0
++ 39000p 0 39025p 1 39100p 1 39125p 0 39200p 0 39225p 1 39300p 1 39325p 0 39400p 0 39425p 1
++ 39500p 1 39525p 0 39600p 0 39625p 1 40300p 1 40325p 0 40900p 0 40925p 1 41000p 1 41025p 0
++ 41500p 0 41525p 1 41700p 1 41725p 0 42100p 0 42125p 1 42200p 1 42225p 0 42300p 0 42325p 1
++ 42400p 1 42425p 0 42700p 0 42725p 1 43100p 1 43125p 0 43300p 0 43325p 1 43400p 1 43425p 0
++ 43700p 0 43725p 1 43800p 1 43825p 0 43900p 0 43925p 1 44100p 1 44125p 0 44300p 0 44325p 1
++ 44600p 1 44625p 0 44700p 0 44725p 1 44800p 1 44825p 0 44900p 0 44925p 1 45000p 1 45025p 0
++ 45200p 0 45225p 1 45700p 1 45725p 0 45800p 0 45825p 1 45900p 1 45925p 0 46300p 0 46325p 1
++ 46600p 1 46625p 0 46900p 0 46925p 1 47000p 1 47025p 0 47200p 0 47225p 1 47300p 1 47325p 0
++ 47500p 0 47525p 1 47700p 1 47725p 0 47800p 0 47825p 1 48000p 1 48025p 0 48100p 0 48125p 1
++ 48200p 1 48225p 0 48300p 0 48325p 1 48500p 1 48525p 0 48600p 0 48625p 1 49000p 1 49025p 0
++ 49100p 0 49125p 1 49300p 1 49325p 0 49600p 0 49625p 1 49800p 1 49825p 0 49900p 0 49925p 1
++ 50000p 1 50025p 0 50200p 0 50225p 1 50300p 1 50325p 0 50400p 0 50425p 1 50700p 1 50725p 0
++ 50800p 0 50825p 1 51100p 1 51125p 0 51300p 0 51325p 1 51500p 1 51525p 0 51700p 0 51725p 1
++ 51800p 1 51825p 0 51900p 0 51925p 1 52000p 1 52025p 0 52100p 0 52125p 1 52200p 1 52225p 0
++ 52300p 0 52325p 1 53000p 1 53025p 0
 + ) td=100p
 vbitpost bitpost 0 pwl(
 + 0p 0.5 500p 0.5 525p 1 700p 1 725p 0 900p 0 925p 1 1000p 1 1025p 0 1100p 0 1125p 1 1200p 1
@@ -91,6 +163,40 @@ vbitpost bitpost 0 pwl(
 + 17900p 0 17925p 1 18000p 1 18025p 0 18300p 0 18325p 1 18400p 1 18425p 0 18500p 0 18525p 1
 + 18700p 1 18725p 0 18900p 0 18925p 1 19200p 1 19225p 0 19300p 0 19325p 1 19400p 1 19425p 0
 + 19500p 0 19525p 1 19600p 1 19625p 0 19800p 0 19825p 1 20300p 1 20325p 0 20400p 0 20425p 1
++ 20500p 1 20525p 0 20900p 0 20925p 1 21200p 1 21225p 0 21500p 0 21525p 1 21600p 1 21625p 0
++ 21800p 0 21825p 1 21900p 1 21925p 0 22100p 0 22125p 1 22300p 1 22325p 0 22400p 0 22425p 1
++ 22600p 1 22625p 0 22700p 0 22725p 1 22800p 1 22825p 0 22900p 0 22925p 1 23100p 1 23125p 0
++ 23200p 0 23225p 1 23600p 1 23625p 0 23700p 0 23725p 1 23900p 1 23925p 0 24200p 0 24225p 1
++ 24400p 1 24425p 0 24500p 0 24525p 1 24600p 1 24625p 0 24800p 0 24825p 1 24900p 1 24925p 0
++ 25000p 0 25025p 1 25300p 1 25325p 0 25400p 0 25425p 1 25700p 1 25725p 0 25900p 0 25925p 1
++ 26100p 1 26125p 0 26300p 0 26325p 1 26400p 1 26425p 0 26500p 0 26525p 1 26600p 1 26625p 0
++ 26700p 0 26725p 1 26800p 1 26825p 0 26900p 0 26925p 1 27600p 1 27625p 0 28200p 0 28225p 1
++ 28300p 1 28325p 0 28800p 0 28825p 1 29000p 1 29025p 0 29400p 0 29425p 1 29500p 1 29525p 0
++ 29600p 0 29625p 1 29700p 1 29725p 0 30000p 0 30025p 1 30400p 1 30425p 0 30600p 0 30625p 1
++ 30700p 1 30725p 0 31000p 0 31025p 1 31100p 1 31125p 0 31200p 0 31225p 1 31400p 1 31425p 0
++ 31600p 0 31625p 1 31900p 1 31925p 0 32000p 0 32025p 1 32100p 1 32125p 0 32200p 0 32225p 1
++ 32300p 1 32325p 0 32500p 0 32525p 1 33000p 1 33025p 0 33100p 0 33125p 1 33200p 1 33225p 0
++ 33600p 0 33625p 1 33900p 1 33925p 0 34200p 0 34225p 1 34300p 1 34325p 0 34500p 0 34525p 1
++ 34600p 1 34625p 0 34800p 0 34825p 1 35000p 1 35025p 0 35100p 0 35125p 1 35300p 1 35325p 0
++ 35400p 0 35425p 1 35500p 1 35525p 0 35600p 0 35625p 1 35800p 1 35825p 0 35900p 0 35925p 1
++ 36300p 1 36325p 0 36400p 0 36425p 1 36600p 1 36625p 0 36900p 0 36925p 1 37100p 1 37125p 0
++ 37200p 0 37225p 1 37300p 1 37325p 0 37500p 0 37525p 1 37600p 1 37625p 0 37700p 0 37725p 1
++ 38000p 1 38025p 0 38100p 0 38125p 1 38400p 1 38425p 0 38600p 0 38625p 1 38800p 1 38825p 0
++ 39000p 0 39025p 1 39100p 1 39125p 0 39200p 0 39225p 1 39300p 1 39325p 0 39400p 0 39425p 1
++ 39500p 1 39525p 0 39600p 0 39625p 1 40300p 1 40325p 0 40900p 0 40925p 1 41000p 1 41025p 0
++ 41500p 0 41525p 1 41700p 1 41725p 0 42100p 0 42125p 1 42200p 1 42225p 0 42300p 0 42325p 1
++ 42400p 1 42425p 0 42700p 0 42725p 1 43100p 1 43125p 0 43300p 0 43325p 1 43400p 1 43425p 0
++ 43700p 0 43725p 1 43800p 1 43825p 0 43900p 0 43925p 1 44100p 1 44125p 0 44300p 0 44325p 1
++ 44600p 1 44625p 0 44700p 0 44725p 1 44800p 1 44825p 0 44900p 0 44925p 1 45000p 1 45025p 0
++ 45200p 0 45225p 1 45700p 1 45725p 0 45800p 0 45825p 1 45900p 1 45925p 0 46300p 0 46325p 1
++ 46600p 1 46625p 0 46900p 0 46925p 1 47000p 1 47025p 0 47200p 0 47225p 1 47300p 1 47325p 0
++ 47500p 0 47525p 1 47700p 1 47725p 0 47800p 0 47825p 1 48000p 1 48025p 0 48100p 0 48125p 1
++ 48200p 1 48225p 0 48300p 0 48325p 1 48500p 1 48525p 0 48600p 0 48625p 1 49000p 1 49025p 0
++ 49100p 0 49125p 1 49300p 1 49325p 0 49600p 0 49625p 1 49800p 1 49825p 0 49900p 0 49925p 1
++ 50000p 1 50025p 0 50200p 0 50225p 1 50300p 1 50325p 0 50400p 0 50425p 1 50700p 1 50725p 0
++ 50800p 0 50825p 1 51100p 1 51125p 0 51300p 0 51325p 1 51500p 1 51525p 0 51700p 0 51725p 1
++ 51800p 1 51825p 0 51900p 0 51925p 1 52000p 1 52025p 0 52100p 0 52125p 1 52200p 1 52225p 0
++ 52300p 0 52325p 1 53000p 1 53025p 0
 + ) td=200p
 bprep prep_source 0 v={low}+0.3*v(bitpre)
 bpren pren_source 0 v={high}-0.3*v(bitpre)
@@ -105,169 +211,186 @@ rmainn mainn_source mainn 10
 rpostp postp_source postp 10
 rpostn postn_source postn 10
 
-* burst idle from 8 to 14 ns
-vtx tx_source 0 pwl(0 {vddl} 8n {vddl} 8.05n 0 14n 0 14.05n {vddl})
+* burst idle from 18 to 48 ns, after 12 ns of data, long for the thermal time constants
+vtx tx_source 0 pwl(0 {vddl} 18n {vddl} 18.05n 0 48n 0 48.05n {vddl})
 rtx tx_source tx_on 100
 
 .control
-set noaskquit
-tran 1p 18n 0 2p
+option method=gear
+
+* total tail for 400 mV per side into the termination and the line, sink for vdd - 0.5 V
+op
+let term = mean(v(replica))/1m
+let total = 0.4*(term+50)/(50*term)
+let unit = total/3200
+let sink_current = (0.5/term-total/2)/100
+let in_current = total/100
+let pre_current = unit
+let main_current = unit*21
+let post_current = unit*10
+alter iin dc = $&in_current
+alter ipre dc = $&pre_current
+alter imain dc = $&main_current
+alter ipost dc = $&post_current
+alter isinkdac dc = $&sink_current
+
+* typical split, 1, 21 and 10 units of 32
+save all @q.xdut.xqstailmain1.qnpn13g2[ic] @q.xdut.xqstailmain2.qnpn13g2[ic] @q.xdut.xqskeeperp.qnpn13g2[ic] @q.xdut.xqssinkp.qnpn13g2[ic]
+tran 1p 52n 0 2p
+let term = mean(v(replica))/1m
+let total = 0.4*(term+50)/(50*term)
+let unit = total/3200
+let sink_current = (0.5/term-total/2)/100
+let total_target_ma = total*1000
+let sink_target_ma = sink_current*100000
+let main_tail_target_ma = total_target_ma*21/32
 
 * pad common mode and gating
 let cm = (v(padp)+v(padn))/2
 let diff = v(padp)-v(padn)
-meas tran cm_active avg cm from=3n to=7.9n
-meas tran cm_idle avg cm from=12.5n to=13.9n
+meas tran cm_active avg cm from=12n to=17.9n
+meas tran cm_idle avg cm from=40n to=47.9n
 let pad_cm_below_vdd_mv = (v(vdd)[0]-cm_active)*1000
 let gating_cm_step_mv = (cm_idle-cm_active)*1000
-meas tran idle_diff_low min diff from=12.5n to=13.9n
-meas tran idle_diff_high max diff from=12.5n to=13.9n
+meas tran idle_diff_low min diff from=40n to=47.9n
+meas tran idle_diff_high max diff from=40n to=47.9n
 let idle_diff_mv = (idle_diff_high-idle_diff_low)*1000
-meas tran tail_active avg v(xdut.main_degen1) from=3n to=7.9n
-meas tran tail_idle max v(xdut.main_degen1) from=12.5n to=13.9n
-let tail_idle_pct = 100*tail_idle/tail_active
-let tail_target = 0.95*tail_active
-meas tran tail_wake when v(xdut.main_degen1)=tail_target rise=1 td=14n
-let tail_wake_ps = (tail_wake-14.025e-9)*1e12
-meas tran keep_active max v(xdut.keep_degen_p) from=3n to=7.9n
-meas tran keep_idle avg v(xdut.keep_degen_p) from=12.5n to=13.9n
-let keeper_active_mv = keep_active*1000
-let keeper_idle_mv = keep_idle*1000
-meas tran ffe_diff_high max diff from=3n to=7.9n
-meas tran ffe_diff_low min diff from=3n to=7.9n
+let main_tail = @q.xdut.xqstailmain1.qnpn13g2[ic]+@q.xdut.xqstailmain2.qnpn13g2[ic]
+meas tran main_tail_active avg main_tail from=12n to=17.9n
+meas tran main_tail_idle max main_tail from=40n to=47.9n
+let main_tail_ma = main_tail_active*1000
+let main_tail_idle_ua = main_tail_idle*1e6
+let wake_level = 0.95*main_tail_active
+meas tran tail_wake when main_tail=wake_level rise=1 td=48n
+let tail_wake_ps = (tail_wake-48.025e-9)*1e12
+meas tran keeper_idle avg @q.xdut.xqskeeperp.qnpn13g2[ic] from=40n to=47.9n
+meas tran keeper_active max @q.xdut.xqskeeperp.qnpn13g2[ic] from=12n to=17.9n
+meas tran sink_active avg @q.xdut.xqssinkp.qnpn13g2[ic] from=12n to=17.9n
+let keeper_idle_ma = keeper_idle*1000
+let keeper_active_ua = keeper_active*1e6
+let sink_ma = sink_active*1000
+meas tran ffe_diff_high max diff from=12n to=17.9n
+meas tran ffe_diff_low min diff from=12n to=17.9n
 let ffe_swing_mv = (ffe_diff_high-ffe_diff_low)*1000
 
 * supply of the block alone
-meas tran supply_active avg i(vblock) from=3n to=7.9n
-meas tran supply_idle avg i(vblock) from=12.5n to=13.9n
+meas tran supply_active avg i(vblock) from=12n to=17.9n
+meas tran supply_idle avg i(vblock) from=40n to=47.9n
 let supply_active_ma = supply_active*1000
 let supply_idle_ma = supply_idle*1000
 let power_active_mw = supply_active_ma*v(vdd)[0]
 
 * collector to emitter voltages, operating point included
-let vce_qmainp = v(padn)-v(xdut.main_emitter)
-let vce_qmainn = v(padp)-v(xdut.main_emitter)
-let vce_qprep = v(padp)-v(xdut.pre_emitter)
-let vce_qpren = v(padn)-v(xdut.pre_emitter)
-let vce_qpostp = v(padp)-v(xdut.post_emitter)
-let vce_qpostn = v(padn)-v(xdut.post_emitter)
-let vce_qstmain1 = v(xdut.main_emitter)-v(xdut.main_degen1)
-let vce_qstmain2 = v(xdut.main_emitter)-v(xdut.main_degen2)
-let vce_qstpost = v(xdut.post_emitter)-v(xdut.post_degen)
-let vce_qstpre = v(xdut.pre_emitter)-v(xdut.pre_degen)
-let vce_qscasp = v(padp)-v(xdut.sink_top_p)
-let vce_qscasn = v(padn)-v(xdut.sink_top_n)
-let vce_qssinkp = v(xdut.sink_top_p)-v(xdut.sink_degen_p)
-let vce_qssinkn = v(xdut.sink_top_n)-v(xdut.sink_degen_n)
-let vce_qskeepp = v(xdut.sink_top_p)-v(xdut.keep_degen_p)
-let vce_qskeepn = v(xdut.sink_top_n)-v(xdut.keep_degen_n)
-let vce_qsbias = v(block_vdd)-v(xdut.cascode)
-let vce_qsmaininput = v(ibmain)-v(xdut.main_input_degen)
-let vce_qsmaincopy = v(xdut.main_copy_low)-v(xdut.main_copy_degen)
-let vce_qsmaincopycasc = v(xdut.main_copy)-v(xdut.main_copy_low)
-let vce_qscmain = v(xdut.main_feed)-v(xdut.main_master)
-let vce_qsmmain = v(xdut.main_master)-v(xdut.main_master_degen)
-let vce_qshmain = v(xdut.cascode)-v(xdut.main_drive)
-let vce_qspostinput = v(ibpost)-v(xdut.post_input_degen)
-let vce_qspostcopy = v(xdut.post_copy_low)-v(xdut.post_copy_degen)
-let vce_qspostcopycasc = v(xdut.post_copy)-v(xdut.post_copy_low)
-let vce_qscpost = v(xdut.post_feed)-v(xdut.post_master)
-let vce_qsmpost = v(xdut.post_master)-v(xdut.post_master_degen)
-let vce_qshpost = v(xdut.cascode)-v(xdut.post_drive)
-let vce_qspreinput = v(ibpre)-v(xdut.pre_input_degen)
-let vce_qsprecopy = v(xdut.pre_copy_low)-v(xdut.pre_copy_degen)
-let vce_qsprecopycasc = v(xdut.pre_copy)-v(xdut.pre_copy_low)
-let vce_qscpre = v(xdut.pre_feed)-v(xdut.pre_master)
-let vce_qsmpre = v(xdut.pre_master)-v(xdut.pre_master_degen)
-let vce_qshpre = v(xdut.cascode)-v(xdut.pre_drive)
-let vce_qscsink = v(xdut.sink_feed)-v(xdut.sink_master)
-let vce_qsmsink = v(xdut.sink_master)-v(xdut.sink_master_degen)
-let vce_qshsink = v(xdut.cascode)-v(xdut.sink_base)
-let vce_qsckeep = v(xdut.keep_feed)-v(xdut.keep_master)
-let vce_qsmkeep = v(xdut.keep_master)-v(xdut.keep_master_degen)
-let vce_qshkeep = v(xdut.cascode)-v(xdut.keep_drive)
-meas tran vce_min_qmainp min vce_qmainp
-meas tran vce_max_qmainp max vce_qmainp
-meas tran vce_min_qmainn min vce_qmainn
-meas tran vce_max_qmainn max vce_qmainn
-meas tran vce_min_qprep min vce_qprep
-meas tran vce_max_qprep max vce_qprep
-meas tran vce_min_qpren min vce_qpren
-meas tran vce_max_qpren max vce_qpren
-meas tran vce_min_qpostp min vce_qpostp
-meas tran vce_max_qpostp max vce_qpostp
-meas tran vce_min_qpostn min vce_qpostn
-meas tran vce_max_qpostn max vce_qpostn
-meas tran vce_max_qstmain1 max vce_qstmain1
-meas tran vce_max_qstmain2 max vce_qstmain2
-meas tran vce_max_qstpost max vce_qstpost
-meas tran vce_max_qstpre max vce_qstpre
-meas tran vce_max_qscasp max vce_qscasp
-meas tran vce_max_qscasn max vce_qscasn
-meas tran vce_max_qssinkp max vce_qssinkp
-meas tran vce_max_qssinkn max vce_qssinkn
-meas tran vce_max_qskeepp max vce_qskeepp
-meas tran vce_max_qskeepn max vce_qskeepn
-meas tran vce_max_qsbias max vce_qsbias
-meas tran vce_max_qsmaininput max vce_qsmaininput
-meas tran vce_max_qsmaincopy max vce_qsmaincopy
-meas tran vce_max_qsmaincopycasc max vce_qsmaincopycasc
-meas tran vce_max_qscmain max vce_qscmain
-meas tran vce_max_qsmmain max vce_qsmmain
-meas tran vce_max_qshmain max vce_qshmain
-meas tran vce_max_qspostinput max vce_qspostinput
-meas tran vce_max_qspostcopy max vce_qspostcopy
-meas tran vce_max_qspostcopycasc max vce_qspostcopycasc
-meas tran vce_max_qscpost max vce_qscpost
-meas tran vce_max_qsmpost max vce_qsmpost
-meas tran vce_max_qshpost max vce_qshpost
-meas tran vce_max_qspreinput max vce_qspreinput
-meas tran vce_max_qsprecopy max vce_qsprecopy
-meas tran vce_max_qsprecopycasc max vce_qsprecopycasc
-meas tran vce_max_qscpre max vce_qscpre
-meas tran vce_max_qsmpre max vce_qsmpre
-meas tran vce_max_qshpre max vce_qshpre
-meas tran vce_max_qscsink max vce_qscsink
-meas tran vce_max_qsmsink max vce_qsmsink
-meas tran vce_max_qshsink max vce_qshsink
-meas tran vce_max_qsckeep max vce_qsckeep
-meas tran vce_max_qsmkeep max vce_qsmkeep
-meas tran vce_max_qshkeep max vce_qshkeep
+let vce_xqmainp = v(padn)-v(xdut.main_emitter)
+let vce_xqmainn = v(padp)-v(xdut.main_emitter)
+let vce_xqprep = v(padp)-v(xdut.pre_emitter)
+let vce_xqpren = v(padn)-v(xdut.pre_emitter)
+let vce_xqpostp = v(padp)-v(xdut.post_emitter)
+let vce_xqpostn = v(padn)-v(xdut.post_emitter)
+let vce_xqstailmain1 = v(xdut.main_emitter)-v(xdut.main_degen1)
+let vce_xqstailmain2 = v(xdut.main_emitter)-v(xdut.main_degen2)
+let vce_xqstailpost = v(xdut.post_emitter)-v(xdut.post_degen)
+let vce_xqstailpre = v(xdut.pre_emitter)-v(xdut.pre_degen)
+let vce_xqscascodep = v(padp)-v(xdut.sink_top_p)
+let vce_xqscascoden = v(padn)-v(xdut.sink_top_n)
+let vce_xqssinkp = v(xdut.sink_top_p)-v(xdut.sink_degen_p)
+let vce_xqssinkn = v(xdut.sink_top_n)-v(xdut.sink_degen_n)
+let vce_xqskeeperp = v(xdut.sink_top_p)-v(xdut.keeper_degen_p)
+let vce_xqskeepern = v(xdut.sink_top_n)-v(xdut.keeper_degen_n)
+let vce_xqscascodediode = v(block_vdd)-v(xdut.cascode)
+let vce_xqshelperdiode = v(block_vdd)-v(xdut.helper_supply)
+let vce_xqsmaininput = v(ibmain)-v(xdut.main_input_degen)
+let vce_xqsmaincopy = v(xdut.main_copy_low)-v(xdut.main_copy_degen)
+let vce_xqsmastermain = v(xdut.main_master)-v(xdut.main_master_degen)
+let vce_xqshelpermain = v(xdut.helper_supply)-v(xdut.main_drive)
+let vce_xqspostinput = v(ibpost)-v(xdut.post_input_degen)
+let vce_xqspostcopy = v(xdut.post_copy_low)-v(xdut.post_copy_degen)
+let vce_xqsmasterpost = v(xdut.post_master)-v(xdut.post_master_degen)
+let vce_xqshelperpost = v(xdut.helper_supply)-v(xdut.post_drive)
+let vce_xqspreinput = v(ibpre)-v(xdut.pre_input_degen)
+let vce_xqsprecopy = v(xdut.pre_copy_low)-v(xdut.pre_copy_degen)
+let vce_xqsmasterpre = v(xdut.pre_master)-v(xdut.pre_master_degen)
+let vce_xqshelperpre = v(xdut.helper_supply)-v(xdut.pre_drive)
+let vce_xqsmastersink = v(xdut.sink_master)-v(xdut.sink_master_degen)
+let vce_xqshelpersink = v(xdut.helper_supply)-v(xdut.sink_base)
+let vce_xqsmasterkeeper = v(xdut.keeper_master)-v(xdut.keeper_master_degen)
+let vce_xqshelperkeeper = v(xdut.helper_supply)-v(xdut.keeper_drive)
+meas tran vce_min_xqmainp min vce_xqmainp
+meas tran vce_max_xqmainp max vce_xqmainp
+meas tran vce_min_xqmainn min vce_xqmainn
+meas tran vce_max_xqmainn max vce_xqmainn
+meas tran vce_min_xqprep min vce_xqprep
+meas tran vce_max_xqprep max vce_xqprep
+meas tran vce_min_xqpren min vce_xqpren
+meas tran vce_max_xqpren max vce_xqpren
+meas tran vce_min_xqpostp min vce_xqpostp
+meas tran vce_max_xqpostp max vce_xqpostp
+meas tran vce_min_xqpostn min vce_xqpostn
+meas tran vce_max_xqpostn max vce_xqpostn
+meas tran vce_max_xqstailmain1 max vce_xqstailmain1
+meas tran vce_max_xqstailmain2 max vce_xqstailmain2
+meas tran vce_max_xqstailpost max vce_xqstailpost
+meas tran vce_max_xqstailpre max vce_xqstailpre
+meas tran vce_max_xqscascodep max vce_xqscascodep
+meas tran vce_max_xqscascoden max vce_xqscascoden
+meas tran vce_max_xqssinkp max vce_xqssinkp
+meas tran vce_max_xqssinkn max vce_xqssinkn
+meas tran vce_max_xqskeeperp max vce_xqskeeperp
+meas tran vce_max_xqskeepern max vce_xqskeepern
+meas tran vce_max_xqscascodediode max vce_xqscascodediode
+meas tran vce_max_xqshelperdiode max vce_xqshelperdiode
+meas tran vce_max_xqsmaininput max vce_xqsmaininput
+meas tran vce_max_xqsmaincopy max vce_xqsmaincopy
+meas tran vce_max_xqsmastermain max vce_xqsmastermain
+meas tran vce_max_xqshelpermain max vce_xqshelpermain
+meas tran vce_max_xqspostinput max vce_xqspostinput
+meas tran vce_max_xqspostcopy max vce_xqspostcopy
+meas tran vce_max_xqsmasterpost max vce_xqsmasterpost
+meas tran vce_max_xqshelperpost max vce_xqshelperpost
+meas tran vce_max_xqspreinput max vce_xqspreinput
+meas tran vce_max_xqsprecopy max vce_xqsprecopy
+meas tran vce_max_xqsmasterpre max vce_xqsmasterpre
+meas tran vce_max_xqshelperpre max vce_xqshelperpre
+meas tran vce_max_xqsmastersink max vce_xqsmastersink
+meas tran vce_max_xqshelpersink max vce_xqshelpersink
+meas tran vce_max_xqsmasterkeeper max vce_xqsmasterkeeper
+meas tran vce_max_xqshelperkeeper max vce_xqshelperkeeper
 
-print pad_cm_below_vdd_mv gating_cm_step_mv idle_diff_mv tail_idle_pct tail_wake_ps
-print keeper_active_mv keeper_idle_mv ffe_swing_mv supply_active_ma supply_idle_ma power_active_mw
-print vce_min_qmainp vce_max_qmainp
-print vce_min_qmainn vce_max_qmainn
-print vce_min_qprep vce_max_qprep
-print vce_min_qpren vce_max_qpren
-print vce_min_qpostp vce_max_qpostp
-print vce_min_qpostn vce_max_qpostn
-print vce_max_qstmain1 vce_max_qstmain2 vce_max_qstpost vce_max_qstpre vce_max_qscasp vce_max_qscasn
-print vce_max_qssinkp vce_max_qssinkn vce_max_qskeepp vce_max_qskeepn vce_max_qsbias vce_max_qsmaininput
-print vce_max_qsmaincopy vce_max_qsmaincopycasc vce_max_qscmain vce_max_qsmmain vce_max_qshmain vce_max_qspostinput
-print vce_max_qspostcopy vce_max_qspostcopycasc vce_max_qscpost vce_max_qsmpost vce_max_qshpost vce_max_qspreinput
-print vce_max_qsprecopy vce_max_qsprecopycasc vce_max_qscpre vce_max_qsmpre vce_max_qshpre vce_max_qscsink
-print vce_max_qsmsink vce_max_qshsink vce_max_qsckeep vce_max_qsmkeep vce_max_qshkeep
+print total_target_ma sink_target_ma main_tail_target_ma main_tail_ma sink_ma
+print pad_cm_below_vdd_mv gating_cm_step_mv idle_diff_mv keeper_idle_ma keeper_active_ua
+print main_tail_idle_ua tail_wake_ps ffe_swing_mv supply_active_ma supply_idle_ma power_active_mw
+print vce_min_xqmainp vce_max_xqmainp
+print vce_min_xqmainn vce_max_xqmainn
+print vce_min_xqprep vce_max_xqprep
+print vce_min_xqpren vce_max_xqpren
+print vce_min_xqpostp vce_max_xqpostp
+print vce_min_xqpostn vce_max_xqpostn
+print vce_max_xqstailmain1 vce_max_xqstailmain2 vce_max_xqstailpost vce_max_xqstailpre vce_max_xqscascodep vce_max_xqscascoden
+print vce_max_xqssinkp vce_max_xqssinkn vce_max_xqskeeperp vce_max_xqskeepern vce_max_xqscascodediode vce_max_xqshelperdiode
+print vce_max_xqsmaininput vce_max_xqsmaincopy vce_max_xqsmastermain vce_max_xqshelpermain vce_max_xqspostinput vce_max_xqspostcopy
+print vce_max_xqsmasterpost vce_max_xqshelperpost vce_max_xqspreinput vce_max_xqsprecopy vce_max_xqsmasterpre vce_max_xqshelperpre
+print vce_max_xqsmastersink vce_max_xqshelpersink vce_max_xqsmasterkeeper vce_max_xqshelperkeeper
 
-* swing with pre and post off
-alterparam pre_units=0
-alterparam main_units=32
-alterparam post_units=0
-reset
-tran 1p 3.2n 0 2p
+* swing with pre and post off and the whole tail on main
+let term = mean(v(replica))/1m
+let main_current = 0.4*(term+50)/(50*term)/100
+alter ipre dc = 0
+alter imain dc = $&main_current
+alter ipost dc = 0
+tran 1p 15.9n 0 2p
 let diff = v(padp)-v(padn)
-meas tran high_level avg diff from=2.1n to=2.28n
-meas tran low_level avg diff from=2.7n to=2.88n
+meas tran high_level avg diff from=14.8n to=14.98n
+meas tran low_level avg diff from=15.4n to=15.58n
 let swing_mv = (high_level-low_level)*1000
 let lower = low_level+0.2*(high_level-low_level)
 let upper = low_level+0.8*(high_level-low_level)
-meas tran fall_start when diff=upper fall=1 td=2.28n
-meas tran fall_end when diff=lower fall=1 td=2.28n
-meas tran rise_start when diff=lower rise=1 td=2.88n
-meas tran rise_end when diff=upper rise=1 td=2.88n
-meas tran cross when diff=0 fall=1 td=2.28n
+meas tran fall_start when diff=upper fall=1 td=14.98n
+meas tran fall_end when diff=lower fall=1 td=14.98n
+meas tran rise_start when diff=lower rise=1 td=15.58n
+meas tran rise_end when diff=upper rise=1 td=15.58n
+meas tran cross when diff=0 fall=1 td=14.98n
 let fall_ps = (fall_end-fall_start)*1e12
 let rise_ps = (rise_end-rise_start)*1e12
-let delay_ps = (cross-2.3125e-9)*1e12
+let delay_ps = (cross-15.0125e-9)*1e12
 print swing_mv rise_ps fall_ps delay_ps
 .endc

@@ -45,7 +45,11 @@ rclk clksource clk 100
 xcompare inp inn clk decision vddlcompare 0 comparator
 cdecision decision 0 5f $ estimate, flip-flop input and route
 
-.save v(inp) v(inn) v(clk) v(decision) i(vvdd) i(vvddl) i(vcompare)
+* gear integration, since trapezoidal ringing on the clock and decision nodes stopped the
+* cold run with a time step too small
+.options method=gear
+
+.save v(vddl) v(inp) v(inn) v(clk) v(decision) i(vvdd) i(vvddl) i(vcompare)
 .save v(sourcepeakp) v(sourcepeakn) v(sourcecm) v(sourcethrpk) v(sourcethrcm)
 .save i(vloadpeakp) i(vloadpeakn) i(vloadcm) i(vloadthrpk) i(vloadthrcm)
 
@@ -53,8 +57,9 @@ cdecision decision 0 5f $ estimate, flip-flop input and route
 tran 100p 9.216u
 let period = 6.4n
 let window = 1.024u
-let lead = 1.9n
+let first_sample = 1.9n
 let clocks = 160
+let half = v(vddl)[0]/2
 
 * source levels
 let level = vector(5)
@@ -74,22 +79,26 @@ compose side_p values 0 3 3 1 2 4 4 2
 compose side_n values 3 0 1 3 4 2 2 4
 
 * settled levels, dc load and supply current at the end of each window
-* levels are averages over one clock period, since the comparator's kickback
+* levels are averages over ten clock periods, since the comparator's kickback
 * leaves a common-mode residual at the sampling instant
-let diff = vector(9)
+let diff_error = vector(9)
+let diff_ideal = vector(9)
 let load_max = 0
 let supply_max = 0
 let residual_cm = 0
 let kick_gain = 0
+let wrong_decisions = 0
 let w = 1
 foreach label sel0_swap0 sel0_swap1 sel1_swap1 sel1_swap0 sel2_swap0 sel2_swap1 sel3_swap1 sel3_swap0
-  let t2 = w*window + lead + (clocks - 1)*period
-  let t1 = t2 - period
+  let t2 = w*window + first_sample + (clocks - 1)*period
+  let t1 = t2 - 10*period
   meas tran level_p avg v(inp) from=$&t1 to=$&t2
   meas tran level_n avg v(inn) from=$&t1 to=$&t2
   meas tran sample_p find v(inp) at=$&t2
   meas tran sample_n find v(inn) at=$&t2
-  let diff[w] = level_p - level_n
+  let diff = level_p - level_n
+  let diff_ideal[w] = 0.5*(level[side_p[w - 1]] - level[side_n[w - 1]])
+  let diff_error[w] = diff - diff_ideal[w]
   let inp_mv = 1e3*level_p
   let inn_mv = 1e3*level_n
   let error_p_mv = 1e3*(level_p - 0.5*level[side_p[w - 1]])
@@ -99,7 +108,12 @@ foreach label sel0_swap0 sel0_swap1 sel1_swap1 sel1_swap0 sel2_swap0 sel2_swap1 
   echo error_p_mv_$label = $&error_p_mv
   echo error_n_mv_$label = $&error_n_mv
   let residual_cm = max(residual_cm, abs(sample_p + sample_n - level_p - level_n)/2)
-  let kick_gain = max(kick_gain, abs(sample_p - sample_n - diff[w])/abs(diff[w]))
+  let kick_gain = max(kick_gain, abs(sample_p - sample_n - diff)/abs(diff))
+  let t3 = t2 + 1.1n
+  meas tran decided find v(decision) at=$&t3
+  if (decided - half)*diff < 0
+    let wrong_decisions = wrong_decisions + 1
+  end
 
   let t1 = t2 - 20*period
   foreach source peakp peakn cm thrpk thrcm
@@ -117,7 +131,7 @@ let load_max_ua = load_max
 let supply_ua = supply_max
 let kick_residual_cm_mv = 1e3*residual_cm
 let kick_gain_pct = 100*kick_gain
-print load_max_ua supply_ua kick_residual_cm_mv kick_gain_pct
+print load_max_ua supply_ua kick_residual_cm_mv kick_gain_pct wrong_decisions
 
 * charge drawn from each input over the 500 ns after each change
 foreach source peakp peakn cm thrpk thrcm
@@ -134,12 +148,19 @@ foreach source peakp peakn cm thrpk thrcm
   echo charge_fc_{$source} = $&charge_fc
 end
 
-* swapped pairs, the offset that stays after the swap
-let pair_sel0_uv = 1e6*(diff[1] + diff[2])/2
-let pair_sel1_uv = 1e6*(diff[3] + diff[4])/2
-let pair_sel2_uv = 1e6*(diff[5] + diff[6])/2
-let pair_sel3_uv = 1e6*(diff[7] + diff[8])/2
-print pair_sel0_uv pair_sel1_uv pair_sel2_uv pair_sel3_uv
+* swapped pairs
+* half the sum of the two differential errors is the offset that the swap cancels, and half
+* their difference is a gain error on the input difference, which vanishes at the trip point
+compose direct values 1 4 5 8
+compose crossed values 2 3 6 7
+let w = 0
+foreach select 0 1 2 3
+  let offset_uv = 1e6*(diff_error[direct[w]] + diff_error[crossed[w]])/2
+  let gain_error_pct = 100*(diff_error[direct[w]] - diff_error[crossed[w]])/(2*diff_ideal[direct[w]])
+  echo offset_uv_sel$select = $&offset_uv
+  echo gain_error_pct_sel$select = $&gain_error_pct
+  let w = w + 1
+end
 
 * kickback at the comparator input over the last clock period
 let t1 = 9*window - period - 0.5n
@@ -152,7 +173,7 @@ print kickback_mv
 * settling, from samples 0.1 ns before each comparator clock edge on a 100 ps grid
 linearize v(inp) v(inn)
 let period = 6.4n
-let lead = 1.9n
+let first_sample = 1.9n
 let clocks = 160
 let settle_max = 0
 let w = 1
@@ -171,7 +192,7 @@ foreach label sel0_swap0 sel0_swap1 sel1_swap1 sel1_swap0 sel2_swap0 sel2_swap1 
     end
     let j = j + 1
   end
-  let settle_ns = 1e9*(lead + (last_bad + 1)*period)
+  let settle_ns = 1e9*(first_sample + (last_bad + 1)*period)
   let settle_max = max(settle_max, settle_ns)
   echo settle_ns_$label = $&settle_ns
   let w = w + 1

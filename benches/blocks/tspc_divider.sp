@@ -178,17 +178,19 @@ foreach k 1 2 3 4
   set q = $outs[$k]
   set qb = $outbs[$k]
   set supply = $supplies[$k]
-  set first = ( {$inst}.tracktop {$inst}.tracktop $clk {$inst}.track {$inst}.track {$inst}.track {$inst}.state )
-  set first = ( $first {$inst}.state {$inst}.track {$inst}.state {$inst}.charge {$inst}.charge {$inst}.charge )
-  set first = ( $first {$inst}.charge {$inst}.charge {$inst}.track {$inst}.chargefoot {$inst}.chargefoot $clk )
-  set first = ( $first {$inst}.state {$inst}.state {$inst}.state $clk {$inst}.statefoot {$inst}.statefoot )
-  set first = ( $first {$inst}.drive1 {$inst}.drive1 {$inst}.drive1 {$inst}.drive2 {$inst}.drive2 {$inst}.drive2 )
+  set first = ( {$inst}.tracktop {$inst}.tracktop $clk {$inst}.track {$inst}.track {$inst}.track )
+  set first = ( $first {$inst}.state {$inst}.state {$inst}.track {$inst}.state {$inst}.charge )
+  set first = ( $first {$inst}.charge {$inst}.charge {$inst}.charge {$inst}.charge {$inst}.track )
+  set first = ( $first {$inst}.chargefoot {$inst}.chargefoot $clk {$inst}.charge {$inst}.state )
+  set first = ( $first {$inst}.state $clk {$inst}.statefoot {$inst}.statefoot {$inst}.state )
+  set first = ( $first {$inst}.drive1 {$inst}.drive1 {$inst}.drive2 {$inst}.drive2 {$inst}.drive2 )
   set first = ( $first $q $q $q $qb $qb $qb )
-  set second = ( $clk $supply $supply {$inst}.state {$inst}.tracktop $supply {$inst}.tracktop $supply vss )
-  set second = ( $second vss $clk $supply {$inst}.track {$inst}.chargefoot vss {$inst}.chargefoot vss $clk )
-  set second = ( $second vss {$inst}.charge $clk {$inst}.statefoot {$inst}.statefoot vss {$inst}.charge )
-  set second = ( $second {$inst}.state $supply vss {$inst}.drive1 $supply vss {$inst}.drive2 $supply vss )
-  set second = ( $second {$inst}.drive1 $supply vss )
+  set second = ( $clk $supply $supply {$inst}.state {$inst}.tracktop $supply {$inst}.tracktop )
+  set second = ( $second $supply vss vss $clk $supply {$inst}.track {$inst}.chargefoot vss )
+  set second = ( $second {$inst}.chargefoot vss $clk vss {$inst}.state $clk {$inst}.statefoot )
+  set second = ( $second {$inst}.statefoot vss {$inst}.charge {$inst}.drive1 $supply vss )
+  set second = ( $second {$inst}.drive1 $supply vss {$inst}.drive2 $supply vss {$inst}.drive1 )
+  set second = ( $second $supply vss )
   foreach n 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15 16 17 18 19 20 21 22 23 24 25 26 27 28 29 30 31 32 33 34 35 36 37
     let lv_peak = max(lv_peak, vecmax(abs(v($first[$n]) - v($second[$n]))))
   end
