@@ -13,9 +13,8 @@ import numpy as np
 ROOT = pathlib.Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
-from smitx import bench, flatten, lanedeck, measure, raw, spice  # noqa: E402
+from smitx import bench, codes, flatten, lanedeck, measure, raw, spice  # noqa: E402
 
-NOMINAL = (712, 320, bench.FFE_PRE, bench.FFE_POST)
 STEP = 50e-12
 IDLE_AT = 20e-9
 STOP = 24e-9
@@ -87,7 +86,6 @@ def main(argv=None):
     parser = argparse.ArgumentParser(description="device voltages and currents of the lane")
     parser.add_argument("--corner", default=os.environ.get("SIGNOFF_CORNER", "typ"))
     parser.add_argument("--out", type=pathlib.Path)
-    parser.add_argument("--standin", action="append", default=[])
     args = parser.parse_args(argv)
     folder = args.out or pathlib.Path(os.environ.get("SIGNOFF_DIR", ROOT / "build" / "runs" / f"devices.{args.corner}"))
     try:
@@ -100,7 +98,7 @@ def main(argv=None):
             "write devices.raw",
             ".endc",
         ])
-        deck = lanedeck.build_deck(args.corner, folder, NOMINAL, control, set(args.standin), idle_at=IDLE_AT)
+        deck = lanedeck.build_deck(args.corner, folder, codes.lookup(args.corner) + (bench.FFE_PRE, bench.FFE_POST), control, idle_at=IDLE_AT)
         spice.run(deck, folder, name="devices")
         devices = flatten.devices(expand_includes(deck))
         data = raw.read(folder / "devices.raw")

@@ -10,18 +10,15 @@ import sys
 ROOT = pathlib.Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
-from smitx import bench, lanedeck, measure, raw, spice  # noqa: E402
-from smitx.cells import BLOCKS, STANDINS, subckt_blocks  # noqa: E402
+from smitx import bench, codes, lanedeck, measure, raw, spice  # noqa: E402
+from smitx.cells import netlist  # noqa: E402
 
 PREROLL_BITS = 220
 COMPARED_BITS = 128
 
-# typical codes until the calibration bench feeds the lane: 16.7 mA of tail and 2.5 mA of sink
-NOMINAL_MODULATION = 712
-NOMINAL_SINK = 320
 
 
-def run_lane(corner, folder, codes, standins=(), compared=COMPARED_BITS, preroll=PREROLL_BITS, plot=None):
+def run_lane(corner, folder, codes, compared=COMPARED_BITS, preroll=PREROLL_BITS, plot=None):
     folder = spice.prepare(folder)
     first = preroll * bench.UI
     stop = first + (compared + 2) * bench.UI
@@ -33,7 +30,7 @@ def run_lane(corner, folder, codes, standins=(), compared=COMPARED_BITS, preroll
         "write lane.raw",
         ".endc",
     ])
-    deck = lanedeck.build_deck(corner, folder, codes, control, set(standins))
+    deck = lanedeck.build_deck(corner, folder, codes, control)
     before = resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime
     spice.run(deck, folder, name="lane")
     cpu = resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime - before
@@ -87,8 +84,10 @@ def draw_eye(t, rx, first, compared, result, path, corner):
 
 
 def model_figures(corner, folder):
-    """What the model has so far: the channel's loss from an AC run at the corner."""
+    """What the model has so far: the channel's loss, and the far-end pulse of one isolated
+    main-tap bit from the predrivers and output stage at the corner, with the FFE weights."""
     folder = spice.prepare(folder)
+    vdd, vddl = bench.conditions(corner)
     deck = "\n".join([
         "channel loss",
         lanedeck.channel_text(),
@@ -106,11 +105,52 @@ def model_figures(corner, folder):
         ".endc",
         ".end",
     ])
-    log = spice.run(deck, folder, name="channel_ac")
-    found = spice.figures(log)
+    found = spice.figures(spice.run(deck, folder, name="channel_ac"))
     if "loss_db" not in found:
         raise spice.SimulationError("the channel's AC run printed no loss")
-    return {"channel_loss_5ghz_db": found["loss_db"]}
+    figures = {"channel_loss_5ghz_db": found["loss_db"]}
+
+    # an isolated one: main high for one ui, pre one ui earlier, post one ui later
+    edge = 25e-12
+    start = 2e-9
+    def bit(name, at):
+        high, low = vdd, vdd - 0.3
+        wave = (f"0 {low:.4f} {at:.4g} {low:.4f} {at + edge:.4g} {high:.4f} "
+                f"{at + bench.UI:.4g} {high:.4f} {at + bench.UI + edge:.4g} {low:.4f}")
+        other = (f"0 {high:.4f} {at:.4g} {high:.4f} {at + edge:.4g} {low:.4f} "
+                 f"{at + bench.UI:.4g} {low:.4f} {at + bench.UI + edge:.4g} {high:.4f}")
+        return (f"v{name}p s{name}p 0 pwl({wave})\nv{name}n s{name}n 0 pwl({other})\n"
+                f"r{name}p s{name}p {name}p 100\nr{name}n s{name}n {name}n 100\n")
+    mods = " ".join(f"mod{k}" for k in range(10))
+    sinks = " ".join(f"sink{k}" for k in range(10))
+    body = [
+        bench.supplies(),
+        bench.reference_current(steady=True),
+        lanedeck.code_lines(codes.lookup(corner) + (bench.FFE_PRE, bench.FFE_POST), vddl),
+        bit("pre", start - bench.UI), bit("main", start), bit("post", start + bench.UI),
+        "vcmpclk cmpclk 0 0",
+        "xdriver prep pren mainp mainn postp postn iref on tx_on",
+        f"+ {mods}",
+        f"+ {sinks}",
+        "+ pre0 pre1 pre2 post0 post1 post2 post3 sel0 sel1 swap cmpclk cmpout padp padn vtail vdd vddl 0 driver",
+        bench.far_end(vdd, precharged=False),
+        ".control",
+        f"tran 5p {start + 4e-9:.4g}",
+        "let far = v(rxp)-v(rxn)",
+        f"meas tran base find far at={start:.4g}",
+        "meas tran top max far",
+        "let pulse_peak_mv = (top-base)*1e3",
+        "print pulse_peak_mv",
+        ".endc",
+    ]
+    pulse = "\n".join([f"smitx pulse at {corner}", spice.corner_header(corner), netlist(),
+                       (ROOT / "ip" / "levels" / "driver.sp").read_text(), lanedeck.channel_text(),
+                       "\n".join(body), ".end"])
+    found = spice.figures(spice.run(pulse, folder, name="pulse"))
+    if "pulse_peak_mv" not in found:
+        raise spice.SimulationError("the pulse run printed no peak")
+    figures["pulse_peak_mv"] = found["pulse_peak_mv"]
+    return figures
 
 
 def main(argv=None):
@@ -118,21 +158,18 @@ def main(argv=None):
     parser.add_argument("bench", choices=["lane", "model"])
     parser.add_argument("--corner", default=os.environ.get("SIGNOFF_CORNER", "typ"))
     parser.add_argument("--out", type=pathlib.Path)
-    parser.add_argument("--standin", action="append", default=[], help="a block to simulate behaviourally")
     parser.add_argument("--compared", type=int, default=COMPARED_BITS)
     parser.add_argument("--preroll", type=int, default=PREROLL_BITS)
     parser.add_argument("--plot", type=pathlib.Path)
     args = parser.parse_args(argv)
     folder = args.out or pathlib.Path(os.environ.get("SIGNOFF_DIR", ROOT / "build" / "runs" / f"{args.bench}.{args.corner}"))
-    standins = set(args.standin)
-    if "all" in standins:
-        standins = (standins - {"all"}) | {b for b in BLOCKS if b in subckt_blocks(STANDINS.read_text())}
     try:
         if args.bench == "model":
             figures = model_figures(args.corner, folder)
         else:
-            codes = (NOMINAL_MODULATION, NOMINAL_SINK, bench.FFE_PRE, bench.FFE_POST)
-            figures = run_lane(args.corner, folder, codes, standins, args.compared, args.preroll, args.plot)
+            modulation, sink = codes.lookup(args.corner)
+            found = (modulation, sink, bench.FFE_PRE, bench.FFE_POST)
+            figures = run_lane(args.corner, folder, found, args.compared, args.preroll, args.plot)
     except (spice.SimulationError, measure.MeasureError, raw.RawError, ValueError) as exc:
         print(f"error: {exc}", file=sys.stderr)
         return 1

@@ -40,6 +40,17 @@ rpostp postp_source postp 10
 rpostn postn_source postn 10
 vtx tx_on 0 {vddl}
 
+* detectors on both copies, their bleed from a replica of the reference's master
+ibleed vdd bleed 5u
+xqsbleed bleed bleed bleedfoot 0 npn13G2 Nx=1
+xrbleed bleedfoot 0 0 rppd w=1u l=76.9u
+xpeakp padp peakp bleed vdd 0 peak_detector
+xpeakn padn peakn bleed vdd 0 peak_detector
+xcommon padp padn vcm bleed vdd 0 cm_detector
+xbarepeakp barep barepeakp bleed vdd 0 peak_detector
+xbarepeakn baren barepeakn bleed vdd 0 peak_detector
+xbarecommon barep baren barevcm bleed vdd 0 cm_detector
+
 * differential drive into the pads, single-ended drive into the bare copy
 idiff padn padp dc 0 ac 1
 iprobe 0 barep dc 0 ac 1

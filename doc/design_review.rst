@@ -46,8 +46,9 @@ is not built yet says so, and its case stands in ``signoff/pending``.
        far-end capacitors to the de-emphasised level, and half the compared bits
        fall inside the slicer band.
      - blocking
-     - The far-end capacitors start balanced, about 200 bits run before the
-       first compared bit, and the lane reports the baseline there.
+     - The far-end capacitors start balanced (a series source that rises with
+       the supplies stands for their charge), 220 bits run before the first
+       compared bit, and the lane reports the baseline there.
      - The lane bench, which fails when the baseline is beyond 2 mV.
    * - 5
      - A step of pad current settles through the far-end coupling with a time

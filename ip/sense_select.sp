@@ -24,58 +24,49 @@ xshiftsbp shifts shiftsb vdd vdd sg13_hv_pmos w=0.5u l=1u ng=1 as=0.17p ad=0.17p
 
 * sel0 picks the peak
 * the switches feed only gates, so on-resistance sets settling and not accuracy
-xpeakpn peak shift0b peakp gnd sg13_hv_nmos w=1u l=0.5u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u ; below 60 kohm with the pmos over 1.0 to 1.7 V
-xpeakpp peak shift0 peakp vdd sg13_hv_pmos w=1u l=0.5u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u ; carries the top of the range
-xpeaknn peak shift0 peakn gnd sg13_hv_nmos w=1u l=0.5u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u ; same switch
-xpeaknp peak shift0b peakn vdd sg13_hv_pmos w=1u l=0.5u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u ; same switch
+xpeakpn peak shift0b peakp gnd sg13_hv_nmos w=2u l=0.45u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u ; 0.2 V steps settle to 0.1 mV in 10 ns through three in series
+xpeakpp peak shift0 peakp vdd sg13_hv_pmos w=2u l=0.4u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u ; same switch
+xpeaknn peak shift0 peakn gnd sg13_hv_nmos w=2u l=0.45u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u ; same switch
+xpeaknp peak shift0b peakn vdd sg13_hv_pmos w=2u l=0.4u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u ; same switch
 
 * sel1 picks the detector and its threshold
-xdetectpeakn detect shift1b peak gnd sg13_hv_nmos w=1u l=0.5u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u ; same switch
-xdetectpeakp detect shift1 peak vdd sg13_hv_pmos w=1u l=0.5u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u ; same switch
-xdetectcmn detect shift1 cm gnd sg13_hv_nmos w=1u l=0.5u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u ; same switch
-xdetectcmp detect shift1b cm vdd sg13_hv_pmos w=1u l=0.5u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u ; same switch
-xthrpkn threshold shift1b thrpk gnd sg13_hv_nmos w=1u l=0.5u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u ; same switch
-xthrpkp threshold shift1 thrpk vdd sg13_hv_pmos w=1u l=0.5u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u ; same switch
-xthrcmn threshold shift1 thrcm gnd sg13_hv_nmos w=1u l=0.5u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u ; same switch
-xthrcmp threshold shift1b thrcm vdd sg13_hv_pmos w=1u l=0.5u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u ; same switch
+xdetectpeakn detect shift1b peak gnd sg13_hv_nmos w=2u l=0.45u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u ; same switch
+xdetectpeakp detect shift1 peak vdd sg13_hv_pmos w=2u l=0.4u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u ; same switch
+xdetectcmn detect shift1 cm gnd sg13_hv_nmos w=2u l=0.45u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u ; same switch
+xdetectcmp detect shift1b cm vdd sg13_hv_pmos w=2u l=0.4u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u ; same switch
+xthrpkn threshold shift1b thrpk gnd sg13_hv_nmos w=2u l=0.45u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u ; same switch
+xthrpkp threshold shift1 thrpk vdd sg13_hv_pmos w=2u l=0.4u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u ; same switch
+xthrcmn threshold shift1 thrcm gnd sg13_hv_nmos w=2u l=0.45u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u ; same switch
+xthrcmp threshold shift1b thrcm vdd sg13_hv_pmos w=2u l=0.4u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u ; same switch
 
 * swap
-xdirectpn sidep shiftsb detect gnd sg13_hv_nmos w=1u l=0.5u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u ; same switch
-xdirectpp sidep shifts detect vdd sg13_hv_pmos w=1u l=0.5u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u ; same switch
-xdirectnn siden shiftsb threshold gnd sg13_hv_nmos w=1u l=0.5u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u ; same switch
-xdirectnp siden shifts threshold vdd sg13_hv_pmos w=1u l=0.5u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u ; same switch
-xcrosspn sidep shifts threshold gnd sg13_hv_nmos w=1u l=0.5u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u ; same switch
-xcrosspp sidep shiftsb threshold vdd sg13_hv_pmos w=1u l=0.5u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u ; same switch
-xcrossnn siden shifts detect gnd sg13_hv_nmos w=1u l=0.5u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u ; same switch
-xcrossnp siden shiftsb detect vdd sg13_hv_pmos w=1u l=0.5u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u ; same switch
+xdirectpn sidep shiftsb detect gnd sg13_hv_nmos w=2u l=0.45u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u ; same switch
+xdirectpp sidep shifts detect vdd sg13_hv_pmos w=2u l=0.4u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u ; same switch
+xdirectnn siden shiftsb threshold gnd sg13_hv_nmos w=2u l=0.45u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u ; same switch
+xdirectnp siden shifts threshold vdd sg13_hv_pmos w=2u l=0.4u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u ; same switch
+xcrosspn sidep shifts threshold gnd sg13_hv_nmos w=2u l=0.45u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u ; same switch
+xcrosspp sidep shiftsb threshold vdd sg13_hv_pmos w=2u l=0.4u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u ; same switch
+xcrossnn siden shifts detect gnd sg13_hv_nmos w=2u l=0.45u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u ; same switch
+xcrossnp siden shiftsb detect vdd sg13_hv_pmos w=2u l=0.4u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u ; same switch
 
-* buffer bias
-xrbias vdd bias gnd rppd w=0.5u l=1730u ; 890 kohm, about 2 uA, rppd for its low temperature coefficient
-xbias bias bias gnd gnd sg13_hv_nmos w=4u l=2u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u ; tail unit
+* follower bias
+xrbias bias gnd gnd rppd w=0.5u l=311u ; 160 kohm, about 10 uA, rppd for its low temperature coefficient
+xbias bias bias vdd vdd sg13_hv_pmos w=10u l=0.5u ng=1 as=3.4p ad=3.4p ps=20.68u pd=20.68u ; source unit
 
-* buffers after the swap, so that the swapped pair cancels their offsets along with the dividers' mismatch
-* each is a two-stage follower whose output stage sources the divider current
-xtailp tailp bias gnd gnd sg13_hv_nmos w=4u l=2u ng=1 m=3 as=1.36p ad=1.36p ps=8.68u pd=8.68u ; three units, 6 uA sets the slew rate
-xinputp gatep sidep tailp gnd sg13_hv_nmos w=16u l=2u ng=1 as=5.44p ad=5.44p ps=32.68u pd=32.68u ; long for gain, a low vgs keeps the tail saturated at 1.0 V
-xfeedp mirrorp topp tailp gnd sg13_hv_nmos w=16u l=2u ng=1 as=5.44p ad=5.44p ps=32.68u pd=32.68u ; matches xinputp
-xloadp mirrorp mirrorp vdd vdd sg13_hv_pmos w=2u l=2u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u ; load unit
-xmirrorp gatep mirrorp vdd vdd sg13_hv_pmos w=2u l=2u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u ; load unit
-xdrivep topp gatep vdd vdd sg13_hv_pmos w=2u l=2u ng=1 m=8 as=0.68p ad=0.68p ps=4.68u pd=4.68u ; eight load units, 10 to 25 uA into the divider
-xcompp topp zerop cap_cmim w=16u l=16u ; 0.39 pF miller capacitor, 10 to 35 MHz unity gain
-xrzerop zerop gatep gnd rppd w=1u l=110u ; 28 kohm, 57 degrees or more of phase margin
-xrtopp topp inp gnd rsil w=0.5u l=3640u ; 50 kohm, low enough for the comparator's kickback
-xrbottomp inp gnd gnd rsil w=0.5u l=3640u ; matches xrtopp, halves the level
+* followers after the swap, so that the swapped pair cancels their offsets along with the dividers' mismatch
+* the pmos lifts the level by a vgs and the npn takes it down by a vbe, and the npn drives the divider
+* and the comparator's kickback from a low impedance, far from the switch tree
+xsourcep followp bias vdd vdd sg13_hv_pmos w=10u l=0.5u ng=1 m=2 as=3.4p ad=3.4p ps=20.68u pd=20.68u ; two units, 20 uA
+xfollowp gnd sidep followp followp sg13_hv_pmos w=10u l=0.4u ng=1 m=4 as=3.4p ad=3.4p ps=20.68u pd=20.68u ; wide for a low vgs, which leaves the source 0.3 V of headroom
+xqemitp vdd followp emitp gnd npn13G2 Nx=1 ; 50 to 80 uA into the divider
+xrtopp emitp inp gnd rppd w=0.5u l=15.3u ; 8 kohm, the divider's 4.3 kohm settles the comparator's kickback in 1 ns
+xrbottomp inp gnd gnd rppd w=0.5u l=17.6u ; 9.2 kohm, a ratio of 0.535 keeps both thresholds in the comparator's range
 
-xtailn tailn bias gnd gnd sg13_hv_nmos w=4u l=2u ng=1 m=3 as=1.36p ad=1.36p ps=8.68u pd=8.68u ; matches xtailp
-xinputn gaten siden tailn gnd sg13_hv_nmos w=16u l=2u ng=1 as=5.44p ad=5.44p ps=32.68u pd=32.68u ; matches xinputp
-xfeedn mirrorn topn tailn gnd sg13_hv_nmos w=16u l=2u ng=1 as=5.44p ad=5.44p ps=32.68u pd=32.68u ; matches xinputp
-xloadn mirrorn mirrorn vdd vdd sg13_hv_pmos w=2u l=2u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u ; load unit
-xmirrorn gaten mirrorn vdd vdd sg13_hv_pmos w=2u l=2u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u ; load unit
-xdriven topn gaten vdd vdd sg13_hv_pmos w=2u l=2u ng=1 m=8 as=0.68p ad=0.68p ps=4.68u pd=4.68u ; matches xdrivep
-xcompn topn zeron cap_cmim w=16u l=16u ; matches xcompp
-xrzeron zeron gaten gnd rppd w=1u l=110u ; matches xrzerop
-xrtopn topn inn gnd rsil w=0.5u l=3640u ; matches xrtopp
-xrbottomn inn gnd gnd rsil w=0.5u l=3640u ; matches xrtopp
+xsourcen follown bias vdd vdd sg13_hv_pmos w=10u l=0.5u ng=1 m=2 as=3.4p ad=3.4p ps=20.68u pd=20.68u ; matches xsourcep
+xfollown gnd siden follown follown sg13_hv_pmos w=10u l=0.4u ng=1 m=4 as=3.4p ad=3.4p ps=20.68u pd=20.68u ; matches xfollowp
+xqemitn vdd follown emitn gnd npn13G2 Nx=1 ; matches xqemitp
+xrtopn emitn inn gnd rppd w=0.5u l=15.3u ; matches xrtopp
+xrbottomn inn gnd gnd rppd w=0.5u l=17.6u ; matches xrbottomp
 
 * wire estimates
 cpeak peak gnd 2f ; estimate, switch tree wiring

@@ -9,6 +9,7 @@ from .spice import SimulationError, corner
 UI = 100e-12
 CLOCK_PERIOD = 4 * UI
 WORD_PERIOD = 32 * UI
+CHARGE_HANDOVER = 10e-12
 FAR_END_COUPLING = "10n"
 SLICER_BAND = 0.02
 
@@ -72,12 +73,15 @@ def code_sources(prefix, value, bits, vddl):
     return "".join(f"v{prefix}{k} {prefix}{k} 0 {vddl if (value >> k) & 1 else 0}\n" for k in range(bits))
 
 
-def far_end(vdd, near=("padp", "padn"), far=("farp", "farn"), rx=("rxp", "rxn"), precharged=True):
+def far_end(vdd, near=("padp", "padn"), far=("farp", "farn"), rx=("rxp", "rxn"), precharged=True, ramp=None):
     """Channel, a pad cell per side on the receiver's own supply, coupling and terminations.
 
-    Precharged, each coupling capacitor carries the expected pad common mode from the start
-    (a source in series stands for its charge), so both start equal and a lane that powers
-    up in a few nanoseconds sees the same far end as one that has run for a millisecond."""
+    Precharged, each coupling capacitor starts with the expected pad common mode across it,
+    so both start equal and a lane that runs for a few nanoseconds sees the same far end as
+    one that has run for a millisecond. A bench source in series stands for that charge. With
+    a supply ramp it rises from zero with the supplies, as the pads do; without one it takes
+    the far pad's own level at the operating point, so the capacitor starts empty whatever
+    static data the operating point holds, and moves to the common mode within 10 ps."""
     level = vdd - 0.5
     lines = [
         f"xchannel {near[0]} {near[1]} {far[0]} {far[1]} 0 channel",
@@ -86,8 +90,12 @@ def far_end(vdd, near=("padp", "padn"), far=("farp", "farn"), rx=("rxp", "rxn"),
         f"xfarpadn {far[1]} vddrx 0 pad",
     ]
     for side, (f, r) in zip("pn", zip(far, rx)):
-        if precharged:
-            lines.append(f"vcharge{side} {f} charge{side} {level:.4f}")
+        if precharged and ramp is not None:
+            lines.append(f"vcharge{side} {f} charge{side} pwl(0 0 {ramp:.4g} {level:.4f})")
+            lines.append(f"ccouple{side} charge{side} {r} {FAR_END_COUPLING}")
+        elif precharged:
+            weight = f"min(1, time/{CHARGE_HANDOVER:.3g})"
+            lines.append(f"bcharge{side} {f} charge{side} v = v({f})*(1 - {weight}) + {level:.4f}*{weight}")
             lines.append(f"ccouple{side} charge{side} {r} {FAR_END_COUPLING}")
         else:
             lines.append(f"ccouple{side} {f} {r} {FAR_END_COUPLING}")

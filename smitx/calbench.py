@@ -1,8 +1,12 @@
-"""The calibration path in one ngspice session: square pattern, stepped codes, comparator decisions."""
+"""The calibration path: square pattern, stepped codes, comparator decisions.
+
+Each trial is one batch ngspice run that starts from its own operating point, which stands
+for a search step that has waited until every detector and the far end's coupling settled.
+The header's fixed seed draws the same mismatch in every run of a sample."""
 
 import numpy as np
 
-from . import bench, calibrate, measure, shared, spice
+from . import bench, calibrate, measure, raw, spice
 
 DRIVER_CELLS = ["predriver", "output_stage", "pad", "current_dac", "tap_bias", "bias", "bandgap",
                 "reference", "peak_detector", "cm_detector", "sense_select", "comparator"]
@@ -10,16 +14,21 @@ RUN = 32
 PATTERN = 2 * RUN * bench.UI
 START = 0.2e-9
 EDGE = 25e-12
-SWING_PERIODS = 8
+# Pattern periods a trial runs from its mid-level operating point. The peak detector climbs
+# period by period: at typical with the found codes it read 1.440, 1.475 and 1.481 V at the
+# ends of the first three ones runs (cal run of 2026-12-20), so three periods leave a few mV of
+# climb, which shows in the swing; two periods gave 844 mVppd where three gave 818.
+# The common-mode detector starts settled, and two periods are kept for its filter.
+SWING_PERIODS = 3
 COMMON_PERIODS = 2
-MEASURE_PERIODS = 8
+MEASURE_PERIODS = 3
 # the comparator samples 100 ps before the ones run ends, where the detectors are read
 CLOCK_PHASE = (RUN - 1) * bench.UI
 # the comparator takes up to 0.7 ns on a 0.2 mV input at the slow corner
 DECISION_DELAY = 1.5e-9
 SINK_INITIAL = 320
 MAX_STEP = 50e-12
-PROBES = {"peakp": "xdriver.peakp", "peakn": "xdriver.peakn", "cm": "xdriver.vcm",
+PROBES = {"peakp": "xdriver.peakp", "peakn": "xdriver.peakn", "cm": "xdriver.vcm", "cmpp": "xdriver.cmpp", "cmpn": "xdriver.cmpn",
           "thrpk": "xdriver.thrpk", "thrcm": "xdriver.thrcm"}
 REPEAT_TOLERANCE = 50e-6
 
@@ -59,20 +68,23 @@ def comparator_clock(vddl, edge=50e-12):
             f"{width:.4g} {PATTERN:.6g})\nrcmpclk cmpclksource cmpclk 100\n")
 
 
-def deck(corner, netlist_text):
+def deck(corner, netlist_text, trial):
+    """One trial: (select, swap, modulation, sink, periods)."""
+    select, swap, modulation, sink, periods = trial
     vdd, vddl = bench.conditions(corner)
-    periods = max(SWING_PERIODS, MEASURE_PERIODS, COMMON_PERIODS)
     mods = " ".join(f"mod{k}" for k in range(10))
     sinks = " ".join(f"sink{k}" for k in range(10))
+    stop = START + periods * PATTERN
     body = [
         bench.supplies(),
         bench.reference_current(steady=True),
         "von on 0 {vddl}\nvtxon tx_on 0 {vddl}\n",
-        bench.code_sources("mod", 0, 10, vddl),
-        bench.code_sources("sink", 0, 10, vddl),
+        bench.code_sources("mod", modulation, 10, vddl),
+        bench.code_sources("sink", sink, 10, vddl),
         bench.code_sources("pre", 0, 3, vddl),
         bench.code_sources("post", 0, 4, vddl),
-        "vsel0 sel0 0 0\nvsel1 sel1 0 0\nvswap swap 0 0\n",
+        bench.code_sources("sel", select, 2, vddl),
+        f"vswap swap 0 {vddl if swap else 0}\n",
         pattern_source("main", "mainp", "mainn", vdd, periods),
         static_cml("pre", "prep", "pren", vdd),
         static_cml("post", "postp", "postn", vdd),
@@ -83,42 +95,65 @@ def deck(corner, netlist_text):
         "+ pre0 pre1 pre2 post0 post1 post2 post3 sel0 sel1 swap cmpclk cmpout padp padn vtail vdd vddl 0 driver",
         bench.far_end(vdd, precharged=False),
         ".save v(cmpout) v(padp) v(padn) " + " ".join(f"v({node})" for node in PROBES.values()),
+        "{options}",
+        ".control",
+        "set filetype=binary",
+        f"tran {MAX_STEP:.3g} {stop:.6g}",
+        "write trial.raw",
+        ".endc",
     ]
-    parts = [f"smitx calibration at {corner}", spice.corner_header(corner), netlist_text,
+    parts = [f"smitx calibration trial at {corner}", spice.corner_header(corner), netlist_text,
              (spice.ROOT / "ip" / "levels" / "driver.sp").read_text(),
              (spice.ROOT / "channel" / "ladder.sp").read_text(), "\n".join(body), ".end"]
     return "\n".join(parts) + "\n"
+
+
+# Convergence settings a trial tries in turn. With the default trapezoidal rule and no shunt,
+# the operating point failed at the cold and fast corners at some codes, and the run at hot
+# stopped at the comparator's first edge with a time step too small. Gear and a 1 Tohm shunt on
+# every node (1 pA a volt) mended most trials; each of the other two sets mended a cold trial
+# that the first failed, and each failed one that the first passed. A trial that fails all
+# three fails the bench.
+OPTION_SETS = (
+    ".options method=gear rshunt=1e12",
+    ".options method=gear rshunt=1e12 noopiter",
+    ".options method=gear rshunt=1e12 gmin=1e-10",
+)
+CONVERGENCE = ("timestep too small", "operating point could not be simulated", "gmin stepping failed")
 
 
 class CalibrationBench:
     def __init__(self, corner, folder, netlist_text):
         self.corner = corner
         self.vdd, self.vddl = bench.conditions(corner)
-        self.folder = folder
-        self.session = shared.Session(folder)
-        self.session.load(deck(corner, netlist_text))
+        self.folder = spice.prepare(folder)
+        self.netlist_text = netlist_text
         self.results = {}
-
-    def _set(self, prefix, value, bits):
-        for k in range(bits):
-            level = self.vddl if (value >> k) & 1 else 0.0
-            self.session.command(f"alter v{prefix}{k} dc={level}")
+        self.retries = 0
 
     def run(self, select, swap, modulation, sink, periods):
         if not (0 <= modulation < 1024 and 0 <= sink < 1024 and select in (0, 1, 2, 3) and swap in (0, 1)):
             raise spice.SimulationError(f"a trial out of range: {(select, swap, modulation, sink)}")
-        self._set("mod", modulation, 10)
-        self._set("sink", sink, 10)
-        self._set("sel", select, 2)
-        self.session.command(f"alter vswap dc={self.vddl if swap else 0}")
-        stop = START + periods * PATTERN
-        self.session.command(f"tran {MAX_STEP:.3g} {stop:.6g}")
-        data = {"time": self.session.vector("time")}
+        trial = (select, swap, modulation, sink, periods)
+        text = deck(self.corner, self.netlist_text, trial)
+        failures = []
+        for options in OPTION_SETS:
+            try:
+                spice.run(text.replace("{options}", options), self.folder, name="trial")
+                break
+            except spice.SimulationError as exc:
+                if not any(word in str(exc).lower() for word in CONVERGENCE):
+                    raise
+                failures.append(f"{options}: {exc}")
+        else:
+            raise spice.SimulationError(f"trial {trial} converged with no option set: " + " | ".join(failures))
+        self.retries += len(failures)
+        found = raw.read(self.folder / "trial.raw")
+        data = {"time": found["time"]}
         for name in ["cmpout", "padp", "padn"]:
-            data[name] = self.session.vector(name)
+            data[name] = found[f"v({name})"]
         for key, node in PROBES.items():
-            data[key] = self.session.vector(node)
-        self.session.command("destroy all")
+            data[key] = found[f"v({node})"]
         return data
 
     def decide(self, select, swap, modulation, sink):
@@ -127,7 +162,10 @@ class CalibrationBench:
         t = data["time"]
         last = START + (periods - 1) * PATTERN + CLOCK_PHASE
         decision = int(measure.sample(t, data["cmpout"], last + DECISION_DELAY) > self.vddl / 2)
-        earlier = int(measure.sample(t, data["cmpout"], last - PATTERN + DECISION_DELAY) > self.vddl / 2)
+        # the decision one period earlier, where the trial has one
+        earlier = decision
+        if periods > 1:
+            earlier = int(measure.sample(t, data["cmpout"], last - PATTERN + DECISION_DELAY) > self.vddl / 2)
         probes = {key: float(measure.sample(t, data[key], last)) for key in PROBES}
         self.results[(select, swap, modulation, sink)] = (decision, earlier, probes)
         return decision
@@ -183,5 +221,6 @@ def calibrate_corner(corner, folder, netlist_text):
         "trials": len(order),
         "unsettled_decisions": unstable,
         "repeat_delta_uv": repeat_delta * 1e6,
+        "convergence_retries": cal.retries,
     }
     return figures, (modulation, sink)

@@ -1,29 +1,29 @@
 """The lane deck: every block, the levels, the kit's flip-flops, the channel and the bench parts.
 
-The whole lane has no operating point that ngspice finds with its bias running, so the deck
-powers up: both supplies ramp from zero and the reference current turns on with a real edge.
-The current DACs' mirror gates take about a microsecond to charge from their reference, far
-longer than a run, so they start at the values of an operating point of the driver level
-alone, as if the lane had been powered for a while."""
+ngspice finds no operating point for the whole lane in any time a bench can spend, with the
+bias running or off, with the driver held or not. So the lane powers up: both supplies ramp
+from zero in 1 ns, the clock lines follow the supply and the reference current turns on with
+a real edge. Two kinds of node would take far longer to settle than a run lasts: the current
+DACs' mirror gates (about a microsecond through their filters) and the npn13G2 thermal nodes
+of the driver level. They start at their values in an operating point of the driver level
+alone at the trained codes (.ic), as in a lane that has been powered for a while."""
 
 from . import bench, spice
-from .cells import STANDINS, netlist, subckt_blocks
+from .cells import netlist
 from .spice import ROOT
 
 CHANNEL = ROOT / "channel" / "ladder.sp"
+# the tails wake once the serialiser's first words reach the output, so the far end's
+# coupling sees no static data while the pipeline fills; the keepers hold the pads till then
+TX_ON = 11e-9
 SUPPLY_RAMP = 1e-9
 REFERENCE_START = 1.2e-9
-# the tails wake once the serialiser's first words reach the output, so the far end's
-# coupling sees no static data while the pipeline fills
-TX_ON = 11e-9
-DACS = ("xdacmod", "xdacsink")
-SLOW_NODES = ("mirror", "foot")
 
 
-def code_lines(codes, vddl, tx_on="{vddl}"):
+def code_lines(codes, vddl, tx_on="{vddl}", on="{vddl}"):
     mod, sink, pre, post = codes
     return "".join([
-        f"von on 0 {{vddl}}\nvtxon tx_on 0 {tx_on}\nvsel0 sel0 0 0\nvsel1 sel1 0 0\nvswap swap 0 0\n",
+        f"von on 0 {on}\nvtxon tx_on 0 {tx_on}\nvsel0 sel0 0 0\nvsel1 sel1 0 0\nvswap swap 0 0\n",
         bench.code_sources("mod", mod, 10, vddl),
         bench.code_sources("sink", sink, 10, vddl),
         bench.code_sources("pre", pre, 3, vddl),
@@ -38,7 +38,8 @@ def tx_on_wave(vddl, on=TX_ON, off=None):
     return "pwl(" + " ".join(f"{t:.4g} {v:.4f}" for t, v in points) + ")"
 
 
-def lane_body(vdd, vddl, codes, folder, control, held, tx_on):
+def lane_body(vdd, vddl, codes, folder, control, tx_on, held):
+    """The bench around the lane, powering up, with the driver's slow nodes at their levels."""
     ports = " ".join(f"d{n}" for n in range(32))
     lines = [
         bench.supplies(vdd, vddl, ramp=SUPPLY_RAMP),
@@ -51,25 +52,40 @@ def lane_body(vdd, vddl, codes, folder, control, held, tx_on):
         "+ " + " ".join(f"sink{k}" for k in range(10)),
         "+ pre0 pre1 pre2 post0 post1 post2 post3 sel0 sel1 swap clk_word cmpout",
         "+ padp padn clk_ser clk_word vdd vddl 0 smitx_lane",
-        bench.far_end(vdd),
-        ".ic " + " ".join(f"v(xlane.xdriver.{node})={value:.5f}" for node, value in held.items()),
+        bench.far_end(vdd, ramp=SUPPLY_RAMP),
+        ic_lines(held),
         control,
     ]
     return "\n".join(lines) + "\n"
 
 
-def channel_text(standins=()):
-    if "channel" in standins:
-        return subckt_blocks(STANDINS.read_text())["channel"]
+def ic_lines(held, prefix="xlane."):
+    names = sorted(held)
+    return "\n".join(".ic " + " ".join(f"v({prefix}{name})={held[name]:.6g}" for name in names[k:k + 16])
+                     for k in range(0, len(names), 16))
+
+
+def channel_text():
     if not CHANNEL.is_file():
         raise spice.SimulationError(f"no channel model at {CHANNEL}")
     return CHANNEL.read_text()
 
 
-def driver_gates(corner, folder, codes, standins=()):
-    """Settled mirror gates of both DACs, from an operating point of the driver level."""
+def slow_node(name):
+    """A node of the driver level that settles far more slowly than a run: a current DAC's
+    mirror gate, or an npn13G2 thermal node."""
+    parts = name.split(".")
+    if parts[0] != "xdriver" or len(parts) < 3:
+        return False
+    if parts[-1] == "t":
+        return True
+    return parts[1] in ("xdacmod", "xdacsink") and parts[-1] in ("mirror", "foot")
+
+
+def driver_state(corner, folder, codes):
+    """The slow nodes of the driver level at its operating point with the codes, tx_on high
+    and static data."""
     vdd, vddl = bench.conditions(corner)
-    nodes = [f"{dac}.{node}" for dac in DACS for node in SLOW_NODES]
     body = [
         bench.supplies(),
         bench.reference_current(steady=True),
@@ -83,34 +99,31 @@ def driver_gates(corner, folder, codes, standins=()):
         "+ pre0 pre1 pre2 post0 post1 post2 post3 sel0 sel1 swap cmpclk cmpout padp padn vtail vdd vddl 0 driver",
         ".control",
         "op",
-        "print " + " ".join(f"v(xdriver.{node})" for node in nodes),
+        "print all",
         ".endc",
     ]
-    deck = "\n".join([f"smitx driver gates at {corner}", spice.corner_header(corner), netlist(standins),
+    deck = "\n".join([f"smitx driver operating point at {corner}", spice.corner_header(corner), netlist(),
                       (ROOT / "ip" / "levels" / "driver.sp").read_text(), "\n".join(body), ".end"])
     found = spice.figures(spice.run(deck, folder, name="driver_op"))
-    held = {}
-    for node in nodes:
-        key = f"v(xdriver.{node})"
-        if key not in found:
-            raise spice.SimulationError(f"the driver operating point printed no {key}")
-        held[node] = found[key]
+    held = {name: value for name, value in found.items() if "#" not in name and slow_node(name)}
+    if len(held) < 20:
+        raise spice.SimulationError(f"the driver operating point printed only {len(held)} slow nodes")
     return held
 
 
-def build_deck(corner, folder, codes, control, standins=(), idle_at=None):
+def build_deck(corner, folder, codes, control, idle_at=None):
     """The whole lane with its bench parts, powering up; control holds the analyses."""
     vdd, vddl = bench.conditions(corner)
+    held = driver_state(corner, folder, codes)
     tx_on = tx_on_wave(vddl, off=idle_at)
-    held = driver_gates(corner, folder, codes, standins)
     parts = [
         f"smitx lane at {corner}",
         spice.corner_header(corner),
-        netlist(standins),
+        netlist(),
         "".join(p.read_text() + "\n" for p in spice.level_files()),
         f".include {spice.stdcell_spice()}",
-        channel_text(standins),
-        lane_body(vdd, vddl, codes, folder, control, held, tx_on),
+        channel_text(),
+        lane_body(vdd, vddl, codes, folder, control, tx_on, held),
         ".end",
     ]
     return "\n".join(parts)

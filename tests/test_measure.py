@@ -135,3 +135,13 @@ def test_swing_rejects_a_short_record():
 def test_mean_over_a_ramp():
     t = np.linspace(0, 1, 11)
     assert measure.mean_over(t, 2 * t, 0.25, 0.75) == pytest.approx(1.0)
+
+
+def test_rising_crossing_of_the_pad_pattern():
+    from smitx import calbench
+    t = np.linspace(0, 10e-9, 10001)
+    v = np.sin(2 * np.pi * t / 4e-9 - 0.3)
+    first = calbench.crossing(t, v, 1e-9)
+    assert first == pytest.approx(0.3 / (2 * np.pi) * 4e-9 + 4e-9, abs=2e-12)
+    with pytest.raises(measure.MeasureError):
+        calbench.crossing(t, -np.ones_like(t), 0)
