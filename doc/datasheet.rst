@@ -121,16 +121,90 @@ Operating conditions
 Characteristics
 ---------------
 
-RESULTS
+All figures below are schematic: transistor netlists with estimated wire loads, nothing
+extracted. Each names the run that made it.
+
+Calibration path (cal bench, one run at each corner without mismatch, 2026-12-20). The swing
+is read from the pad waveform with the codes that the calibration module picked; the limits
+are 760 to 840 mVppd and +/-25 mV.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Swing (mVppd)
+     - Common-mode error (mV)
+     - Modulation code
+     - Bias code
+     - Trials
+   * - typ
+     - 817.6
+     - -2.6
+     - 711
+     - 326
+     - 40
+   * - slow
+     - 878.2 (over the limit)
+     - -6.2
+     - 655
+     - 30
+     - 40
+   * - fast
+     - 790.7
+     - -1.1
+     - 848
+     - 729
+     - 40 (3 retried with other convergence settings)
+   * - hot
+     - 827.7
+     - -0.7
+     - 679
+     - 249
+     - 40
+   * - cold
+     - no figure: a trial had no operating point
+     -
+     -
+     -
+     - 14
+
+With the kit's mismatch, ten samples at typical (CI run of 2026-12-20) trained 611 to
+1151 mVppd and ended -54 to +31 mV from the common-mode target, far beyond both limits; the
+swapped pair does not cancel what drives this, and its cause is not found yet.
+
+At the slow corner the common-mode search moved the bias code from 320 to 30 after the swing
+search, and the swing moved with it; the plan's logic moves the modulation code with each
+bias step, which the first calibration module does not yet do.
+
+Data through the lane: not yet carried. The lane bench runs every block as transistors, but
+its output stage has not started its tails within the run, so all 128 compared bits fail at
+typical (CI run of 2026-12-20; see Limitations). The energy that run reads, 21.3 pJ/bit, is
+that of a lane without its output tails, and no figure of a running lane.
+
+Output stage with pads (return_loss deck, CI run of 2026-12-20): sdd22 at most -14.48 dB at
+typical and -11.53 dB at the worst corner (slow); the lane's own load on each pad 118.7 fF
+at typical and 126.2 fF at the worst corner (slow).
+
+Channel: 14.00 dB of loss at 5 GHz (channel tests, ngspice AC run of the generated ladder).
 
 Supply current of the blocks
 ----------------------------
 
-From each block's unit bench at the typical corner.
-
-BLOCK_CURRENTS
+Each block's design note gives the current that its unit bench drew at the typical corner.
+The lane's own supply currents come with a lane run that settles.
 
 Limitations
 -----------
 
-LIMITATIONS
+* The lane does not yet carry data in its bench. ngspice finds no operating point for the
+  whole lane, and after a power-up the output stage's tail loops start only about 30 ns
+  after the reference current, while the modulation DAC's reference node rises by 90 mV and
+  its mirror gate drifts. The rows of data, eye and energy stand on the pending list.
+* The cal bench has no figure at the cold corner: one trial had no operating point under
+  any of the three convergence settings it tries.
+* The first calibration module does not move the modulation code with the bias code, so the
+  swing at the slow corner ends 38 mV over its limit.
+* With mismatch the trained swing and common mode miss their limits by far (see above).
+* No logic, model, burst bench, layout or planted fault exists yet.
+* In transient, TSPC dynamic nodes and fast CMOS edges take sg13_lv devices to 1.38 to
+  1.54 V for up to a clock phase; only the DC limit of 1.32 V is held.

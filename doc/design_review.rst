@@ -80,8 +80,9 @@ is not built yet says so, and its case stands in ``signoff/pending``.
      - serious
      - One serial map, which the RTL and the lane bench both read. The lane
        compares the far-end bits with PRBS7 itself.
-     - The lane bench's PRBS7 check and the serial map's tests. The RTL that
-       reads the map is not built yet.
+     - The lane bench's PRBS7 check and the serial map's tests. The lane does not
+       yet start settled in its bench, so the check has not run on transistors;
+       the RTL that reads the map is not built yet.
    * - 9
      - The swing error table added to 10.3 mV against 10 mV, and the rsil
        dividers' mismatch after the swap added 5 to 7 mV more.
@@ -109,8 +110,9 @@ is not built yet says so, and its case stands in ``signoff/pending``.
        own pre-cursor slot.
      - minor
      - Retimer i launches on the edge that opens slot i + 2, which no tap reads.
-     - The lane's PRBS7 check and eye. The retimer's own setup and hold per slot
-       at the slow and fast corners are in its unit bench.
+     - The retimer's own setup and hold per slot at the slow and fast corners
+       are in its unit bench. The lane's PRBS7 check and eye, once the lane
+       starts settled in its bench.
    * - 13
      - The timing margin had two readings, 0.32 and 0.4 UI.
      - minor
@@ -119,7 +121,8 @@ is not built yet says so, and its case stands in ``signoff/pending``.
    * - 14
      - The claim that reset redraws the kit's mismatch at each alterparam.
      - not a fault
-     - None; a sample keeps its mismatch through alter and reset.
+     - None. Each cal trial is now a batch run of its own, and the header's
+       fixed seed draws the same mismatch in each run of a sample.
      - The cal bench repeats its first trial after the others and requires the
        same decision and detector voltages.
    * - 15

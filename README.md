@@ -21,11 +21,25 @@ ser_data[31:0] 312.5 Mb/s ─► 32 launch flip-flops ─► 16 tspc_mux2 ─►
 
 ## Results
 
-RESULTS_TABLE
+Each figure is schematic (transistor netlists with estimated wire loads, nothing extracted)
+and names the run that made it. The limits are the specification's.
 
-Figures marked schematic come from the transistor netlists in `ip/` with
-estimated wire loads; nothing is extracted yet. A short run proves no low error
-rate: each bit count above is the number of bits simulated and compared.
+| Figure | Limit | Result | Run |
+|---|---|---|---|
+| PRBS7 errors at the far-end slicer, typical | 0 | 128 of 128: the output stage has not started its tails within the run | lane bench at typ, CI run of 2026-12-20 |
+| Energy, typical | at most 25 pJ/bit | 21.3 pJ/bit, of a lane whose output tails have not started: no figure of a running lane | lane bench at typ, CI run of 2026-12-20 |
+| Calibrated swing with mismatch, ten samples at typical | 760 to 840 mVppd | 611 to 1151 mVppd (unmet); common-mode error -54 to +31 mV (unmet) | cal bench, CI run of 2026-12-20 |
+| Calibrated swing, typical | 760 to 840 mVppd | 817.6 mVppd (codes 711, 326) | cal bench at typ, 2026-12-20 |
+| Common-mode error, typical | within 25 mV | -2.6 mV | cal bench at typ, 2026-12-20 |
+| Calibrated swing, slow / fast / hot | 760 to 840 mVppd | 878.2 (unmet) / 790.7 / 827.7 mVppd | cal bench at each corner, 2026-12-20 |
+| Common-mode error, slow / fast / hot | within 25 mV | -6.2 / -1.1 / -0.7 mV | cal bench at each corner, 2026-12-20 |
+| Calibration at cold | a figure | none: one trial had no operating point | cal bench at cold, 2026-12-20 |
+| Return loss, output stage with pads | at most -10 dB | -14.48 dB at typ; worst -11.53 dB (slow) over the five corners | return_loss deck, CI run of 2026-12-20 |
+| Lane's own load on each pad | at most 140 fF | 118.7 fF at typ; worst 126.2 fF (slow) | return_loss deck, CI run of 2026-12-20 |
+| Channel loss at 5 GHz | 14 dB within 0.3 dB | 14.00 dB | channel tests (ngspice AC of the generated ladder) |
+
+Everything not met, and every part not built yet, stands in `signoff/pending` with its
+reason; CI prints that list. A short run proves no low error rate.
 
 ## Use
 
@@ -34,7 +48,7 @@ tools, the IHP SG13G2 kit under `$PDK_ROOT`, ngspice 45 with its shared library,
 Icarus Verilog and Python 3.11):
 
 ```
-make lane    # the whole transistor lane at typical; writes doc/eye_typ.png
+make lane    # the whole transistor lane at typical; writes doc/eye_typ.png once it carries data
 make test    # the unit tests, then signoff run on each configuration in signoff/
 ```
 
