@@ -9,7 +9,6 @@ from .spice import SimulationError, corner
 UI = 100e-12
 CLOCK_PERIOD = 4 * UI
 WORD_PERIOD = 32 * UI
-CHARGE_HANDOVER = 10e-12
 FAR_END_COUPLING = "10n"
 SLICER_BAND = 0.02
 
@@ -79,9 +78,8 @@ def far_end(vdd, near=("padp", "padn"), far=("farp", "farn"), rx=("rxp", "rxn"),
     Precharged, each coupling capacitor starts with the expected pad common mode across it,
     so both start equal and a lane that runs for a few nanoseconds sees the same far end as
     one that has run for a millisecond. A bench source in series stands for that charge. With
-    a supply ramp it rises from zero with the supplies, as the pads do; without one it takes
-    the far pad's own level at the operating point, so the capacitor starts empty whatever
-    static data the operating point holds, and moves to the common mode within 10 ps."""
+    a supply ramp it rises from zero with the supplies, as the pads do; without one it stands
+    at the common mode from the start."""
     level = vdd - 0.5
     lines = [
         f"xchannel {near[0]} {near[1]} {far[0]} {far[1]} 0 channel",
@@ -90,12 +88,9 @@ def far_end(vdd, near=("padp", "padn"), far=("farp", "farn"), rx=("rxp", "rxn"),
         f"xfarpadn {far[1]} vddrx 0 pad",
     ]
     for side, (f, r) in zip("pn", zip(far, rx)):
-        if precharged and ramp is not None:
-            lines.append(f"vcharge{side} {f} charge{side} pwl(0 0 {ramp:.4g} {level:.4f})")
-            lines.append(f"ccouple{side} charge{side} {r} {FAR_END_COUPLING}")
-        elif precharged:
-            weight = f"min(1, time/{CHARGE_HANDOVER:.3g})"
-            lines.append(f"bcharge{side} {f} charge{side} v = v({f})*(1 - {weight}) + {level:.4f}*{weight}")
+        if precharged:
+            value = f"{level:.4f}" if ramp is None else f"pwl(0 0 {ramp:.4g} {level:.4f})"
+            lines.append(f"vcharge{side} {f} charge{side} {value}")
             lines.append(f"ccouple{side} charge{side} {r} {FAR_END_COUPLING}")
         else:
             lines.append(f"ccouple{side} {f} {r} {FAR_END_COUPLING}")

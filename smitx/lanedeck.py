@@ -20,10 +20,10 @@ SUPPLY_RAMP = 1e-9
 REFERENCE_START = 1.2e-9
 
 
-def code_lines(codes, vddl, tx_on="{vddl}", on="{vddl}"):
+def code_lines(codes, vddl, tx_on="{vddl}"):
     mod, sink, pre, post = codes
     return "".join([
-        f"von on 0 {on}\nvtxon tx_on 0 {tx_on}\nvsel0 sel0 0 0\nvsel1 sel1 0 0\nvswap swap 0 0\n",
+        f"von on 0 {{vddl}}\nvtxon tx_on 0 {tx_on}\nvsel0 sel0 0 0\nvsel1 sel1 0 0\nvswap swap 0 0\n",
         bench.code_sources("mod", mod, 10, vddl),
         bench.code_sources("sink", sink, 10, vddl),
         bench.code_sources("pre", pre, 3, vddl),
@@ -106,8 +106,12 @@ def driver_state(corner, folder, codes):
                       (ROOT / "ip" / "levels" / "driver.sp").read_text(), "\n".join(body), ".end"])
     found = spice.figures(spice.run(deck, folder, name="driver_op"))
     held = {name: value for name, value in found.items() if "#" not in name and slow_node(name)}
-    if len(held) < 20:
-        raise spice.SimulationError(f"the driver operating point printed only {len(held)} slow nodes")
+    for dac in ("xdacmod", "xdacsink"):
+        for node in ("mirror", "foot"):
+            if f"xdriver.{dac}.{node}" not in held:
+                raise spice.SimulationError(f"the driver operating point printed no xdriver.{dac}.{node}")
+    if not any(name.endswith(".t") for name in held):
+        raise spice.SimulationError("the driver operating point printed no npn13G2 thermal node")
     return held
 
 
