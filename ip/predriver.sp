@@ -26,10 +26,10 @@ xrcasdown cascode gnd gnd rhigh w=0.5u l=20.8u $ 46 kohm over 62 kohm, 23 uA
 xccas cascode gnd cap_cmim w=11.5u l=11.5u $ 200 fF holds the cascode base through each crossing
 
 * output followers
-xqfollowp vdd colp outp gnd npn13G2 Nx=2 $ two emitters for 3.6 mA peaks on rising edges
-xqfollown vdd coln outn gnd npn13G2 Nx=2 $ two emitters for 3.6 mA peaks on rising edges
-xrpullp outp gnd gnd rppd w=3u l=10.8u $ 960 ohm, 1.5 mA sets the falling edge
-xrpulln outn gnd gnd rppd w=3u l=10.8u $ 960 ohm, 1.5 mA sets the falling edge
+xqfollowp vdd colp outp gnd npn13G2 Nx=4 $ 0.25 mA per emitter, vbe 0.89 V at the cold corner
+xqfollown vdd coln outn gnd npn13G2 Nx=4 $ matches xqfollowp
+xrpullp outp gnd gnd rppd w=2u l=12.5u $ 1.64 kohm, 1 mA sets the falling edge
+xrpulln outn gnd gnd rppd w=2u l=12.5u $ matches xrpullp
 
 * wire estimates
 cwcolp colp gnd 3f

@@ -1,67 +1,49 @@
 .subckt tap_bias in pre0 pre1 pre2 post0 post1 post2 post3 outpre outmain outpost vdd vddl gnd
 
 * input diode
-xmin in in vdd vdd sg13_hv_pmos w=2u l=1u ng=1 m=32 as=0.68p ad=0.68p ps=4.68u pd=4.68u $ 32 units, also the keeper mirror reference
-
-* cascode bias
-* a unit diode and a replica cascode in series, fed one unit current, hold every unit drain at
-* v(in), so that the units copy the input diode at its own vsd
-xmbiasunit sink_ref in vdd vdd sg13_hv_pmos w=2u l=1u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u $ one unit current
-xmsinkref sink_ref sink_ref gnd gnd sg13_hv_nmos w=2u l=2u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u $ long, low mismatch
-xmsink cascode sink_ref gnd gnd sg13_hv_nmos w=2u l=2u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u $ matches xmsinkref
-xmlevel level level vdd vdd sg13_hv_pmos w=2u l=1u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u $ one unit, sits at v(in)
-* the replica and the cascodes sit in wells tied to their sources, which keeps the replica's
-* vsg low enough for the stack to fit under vdd at the cold corner
-xmreplica cascode cascode level level sg13_hv_pmos w=10u l=0.5u ng=1 as=3.4p ad=3.4p ps=20.68u pd=20.68u $ one unit cascode
-cwirecascode cascode gnd 10f $ estimate, cascode gate line
+* the units have no cascode, because the output stage references sit near 1.95 V at the cold
+* corner and leave them 0.4 V. A wide unit still copies the diode within 1% there.
+xmin in in vdd vdd sg13_hv_pmos w=8u l=1u ng=1 m=32 as=2.72p ad=2.72p ps=16.68u pd=16.68u $ 32 units, wide for 0.2 V of saturation, also the keeper mirror reference
 cwirein in gnd 20f $ estimate, unit gate line
 
 * fixed main units
-xmunitmain unit_main in vdd vdd sg13_hv_pmos w=2u l=1u ng=1 m=10 as=0.68p ad=0.68p ps=4.68u pd=4.68u $ ten units never steered
-xmcascmain outmain cascode unit_main unit_main sg13_hv_pmos w=10u l=0.5u ng=1 m=10 as=3.4p ad=3.4p ps=20.68u pd=20.68u $ ten unit cascodes
+xmunitmain outmain in vdd vdd sg13_hv_pmos w=8u l=1u ng=1 m=10 as=2.72p ad=2.72p ps=16.68u pd=16.68u $ ten units, never steered
 
 * steered units
 * each group steers through transmission gates, because an nmos alone cuts off with its output
 * pin above 1.2 V at the cold corner
-xmunitpre0 unit_pre0 in vdd vdd sg13_hv_pmos w=2u l=1u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u $ one unit
-xmcascpre0 drain_pre0 cascode unit_pre0 unit_pre0 sg13_hv_pmos w=10u l=0.5u ng=1 as=3.4p ad=3.4p ps=20.68u pd=20.68u $ wide, low saturation voltage
+xmunitpre0 drain_pre0 in vdd vdd sg13_hv_pmos w=8u l=1u ng=1 as=2.72p ad=2.72p ps=16.68u pd=16.68u $ one unit
 xmtapnpre0 outpre tapon_pre0 drain_pre0 gnd sg13_hv_nmos w=2u l=0.5u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u $ small drop at low pins
 xmtapppre0 outpre selb_pre0 drain_pre0 vdd sg13_hv_pmos w=2u l=0.5u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u $ carries the current at high pins
 xmmainnpre0 outmain mainon_pre0 drain_pre0 gnd sg13_hv_nmos w=2u l=0.5u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u $ matches xmtapnpre0
 xmmainppre0 outmain sel_pre0 drain_pre0 vdd sg13_hv_pmos w=2u l=0.5u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u $ matches xmtapppre0
-xmunitpre1 unit_pre1 in vdd vdd sg13_hv_pmos w=2u l=1u ng=1 m=2 as=0.68p ad=0.68p ps=4.68u pd=4.68u $ two units
-xmcascpre1 drain_pre1 cascode unit_pre1 unit_pre1 sg13_hv_pmos w=10u l=0.5u ng=1 m=2 as=3.4p ad=3.4p ps=20.68u pd=20.68u $ scaled with the units
+xmunitpre1 drain_pre1 in vdd vdd sg13_hv_pmos w=8u l=1u ng=1 m=2 as=2.72p ad=2.72p ps=16.68u pd=16.68u $ two units
 xmtapnpre1 outpre tapon_pre1 drain_pre1 gnd sg13_hv_nmos w=2u l=0.5u ng=1 m=2 as=0.68p ad=0.68p ps=4.68u pd=4.68u $ scaled with the units
 xmtapppre1 outpre selb_pre1 drain_pre1 vdd sg13_hv_pmos w=2u l=0.5u ng=1 m=2 as=0.68p ad=0.68p ps=4.68u pd=4.68u $ scaled with the units
 xmmainnpre1 outmain mainon_pre1 drain_pre1 gnd sg13_hv_nmos w=2u l=0.5u ng=1 m=2 as=0.68p ad=0.68p ps=4.68u pd=4.68u $ scaled with the units
 xmmainppre1 outmain sel_pre1 drain_pre1 vdd sg13_hv_pmos w=2u l=0.5u ng=1 m=2 as=0.68p ad=0.68p ps=4.68u pd=4.68u $ scaled with the units
-xmunitpre2 unit_pre2 in vdd vdd sg13_hv_pmos w=2u l=1u ng=1 m=4 as=0.68p ad=0.68p ps=4.68u pd=4.68u $ four units
-xmcascpre2 drain_pre2 cascode unit_pre2 unit_pre2 sg13_hv_pmos w=10u l=0.5u ng=1 m=4 as=3.4p ad=3.4p ps=20.68u pd=20.68u $ scaled with the units
+xmunitpre2 drain_pre2 in vdd vdd sg13_hv_pmos w=8u l=1u ng=1 m=4 as=2.72p ad=2.72p ps=16.68u pd=16.68u $ four units
 xmtapnpre2 outpre tapon_pre2 drain_pre2 gnd sg13_hv_nmos w=2u l=0.5u ng=1 m=4 as=0.68p ad=0.68p ps=4.68u pd=4.68u $ scaled with the units
 xmtapppre2 outpre selb_pre2 drain_pre2 vdd sg13_hv_pmos w=2u l=0.5u ng=1 m=4 as=0.68p ad=0.68p ps=4.68u pd=4.68u $ scaled with the units
 xmmainnpre2 outmain mainon_pre2 drain_pre2 gnd sg13_hv_nmos w=2u l=0.5u ng=1 m=4 as=0.68p ad=0.68p ps=4.68u pd=4.68u $ scaled with the units
 xmmainppre2 outmain sel_pre2 drain_pre2 vdd sg13_hv_pmos w=2u l=0.5u ng=1 m=4 as=0.68p ad=0.68p ps=4.68u pd=4.68u $ scaled with the units
 
-xmunitpost0 unit_post0 in vdd vdd sg13_hv_pmos w=2u l=1u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u $ one unit
-xmcascpost0 drain_post0 cascode unit_post0 unit_post0 sg13_hv_pmos w=10u l=0.5u ng=1 as=3.4p ad=3.4p ps=20.68u pd=20.68u $ scaled with the units
+xmunitpost0 drain_post0 in vdd vdd sg13_hv_pmos w=8u l=1u ng=1 as=2.72p ad=2.72p ps=16.68u pd=16.68u $ one unit
 xmtapnpost0 outpost tapon_post0 drain_post0 gnd sg13_hv_nmos w=2u l=0.5u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u $ scaled with the units
 xmtapppost0 outpost selb_post0 drain_post0 vdd sg13_hv_pmos w=2u l=0.5u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u $ scaled with the units
 xmmainnpost0 outmain mainon_post0 drain_post0 gnd sg13_hv_nmos w=2u l=0.5u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u $ scaled with the units
 xmmainppost0 outmain sel_post0 drain_post0 vdd sg13_hv_pmos w=2u l=0.5u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u $ scaled with the units
-xmunitpost1 unit_post1 in vdd vdd sg13_hv_pmos w=2u l=1u ng=1 m=2 as=0.68p ad=0.68p ps=4.68u pd=4.68u $ two units
-xmcascpost1 drain_post1 cascode unit_post1 unit_post1 sg13_hv_pmos w=10u l=0.5u ng=1 m=2 as=3.4p ad=3.4p ps=20.68u pd=20.68u $ scaled with the units
+xmunitpost1 drain_post1 in vdd vdd sg13_hv_pmos w=8u l=1u ng=1 m=2 as=2.72p ad=2.72p ps=16.68u pd=16.68u $ two units
 xmtapnpost1 outpost tapon_post1 drain_post1 gnd sg13_hv_nmos w=2u l=0.5u ng=1 m=2 as=0.68p ad=0.68p ps=4.68u pd=4.68u $ scaled with the units
 xmtapppost1 outpost selb_post1 drain_post1 vdd sg13_hv_pmos w=2u l=0.5u ng=1 m=2 as=0.68p ad=0.68p ps=4.68u pd=4.68u $ scaled with the units
 xmmainnpost1 outmain mainon_post1 drain_post1 gnd sg13_hv_nmos w=2u l=0.5u ng=1 m=2 as=0.68p ad=0.68p ps=4.68u pd=4.68u $ scaled with the units
 xmmainppost1 outmain sel_post1 drain_post1 vdd sg13_hv_pmos w=2u l=0.5u ng=1 m=2 as=0.68p ad=0.68p ps=4.68u pd=4.68u $ scaled with the units
-xmunitpost2 unit_post2 in vdd vdd sg13_hv_pmos w=2u l=1u ng=1 m=4 as=0.68p ad=0.68p ps=4.68u pd=4.68u $ four units
-xmcascpost2 drain_post2 cascode unit_post2 unit_post2 sg13_hv_pmos w=10u l=0.5u ng=1 m=4 as=3.4p ad=3.4p ps=20.68u pd=20.68u $ scaled with the units
+xmunitpost2 drain_post2 in vdd vdd sg13_hv_pmos w=8u l=1u ng=1 m=4 as=2.72p ad=2.72p ps=16.68u pd=16.68u $ four units
 xmtapnpost2 outpost tapon_post2 drain_post2 gnd sg13_hv_nmos w=2u l=0.5u ng=1 m=4 as=0.68p ad=0.68p ps=4.68u pd=4.68u $ scaled with the units
 xmtapppost2 outpost selb_post2 drain_post2 vdd sg13_hv_pmos w=2u l=0.5u ng=1 m=4 as=0.68p ad=0.68p ps=4.68u pd=4.68u $ scaled with the units
 xmmainnpost2 outmain mainon_post2 drain_post2 gnd sg13_hv_nmos w=2u l=0.5u ng=1 m=4 as=0.68p ad=0.68p ps=4.68u pd=4.68u $ scaled with the units
 xmmainppost2 outmain sel_post2 drain_post2 vdd sg13_hv_pmos w=2u l=0.5u ng=1 m=4 as=0.68p ad=0.68p ps=4.68u pd=4.68u $ scaled with the units
-xmunitpost3 unit_post3 in vdd vdd sg13_hv_pmos w=2u l=1u ng=1 m=8 as=0.68p ad=0.68p ps=4.68u pd=4.68u $ eight units
-xmcascpost3 drain_post3 cascode unit_post3 unit_post3 sg13_hv_pmos w=10u l=0.5u ng=1 m=8 as=3.4p ad=3.4p ps=20.68u pd=20.68u $ scaled with the units
+xmunitpost3 drain_post3 in vdd vdd sg13_hv_pmos w=8u l=1u ng=1 m=8 as=2.72p ad=2.72p ps=16.68u pd=16.68u $ eight units
 xmtapnpost3 outpost tapon_post3 drain_post3 gnd sg13_hv_nmos w=2u l=0.5u ng=1 m=8 as=0.68p ad=0.68p ps=4.68u pd=4.68u $ scaled with the units
 xmtapppost3 outpost selb_post3 drain_post3 vdd sg13_hv_pmos w=2u l=0.5u ng=1 m=8 as=0.68p ad=0.68p ps=4.68u pd=4.68u $ scaled with the units
 xmmainnpost3 outmain mainon_post3 drain_post3 gnd sg13_hv_nmos w=2u l=0.5u ng=1 m=8 as=0.68p ad=0.68p ps=4.68u pd=4.68u $ scaled with the units

@@ -34,6 +34,19 @@ isp colp 0 8.5m
 isn coln 0 8.5m
 
 .control
+
+* operating point with inp low and inn high
+op
+let per_emitter_ua = @q.xdut.xqfollown.qnpn13g2[ic] / 4 * 1e6
+let follower_vbe_v = v(xdut.coln) - v(outn)
+let out_dc_high_v = v(outn)
+let out_dc_low_v = v(outp)
+let tail_ua = i(vvdd) * -1e6
+echo "follower_ua_per_emitter = $&per_emitter_ua"
+echo "follower_vbe_v = $&follower_vbe_v"
+echo "out_dc_high_v = $&out_dc_high_v"
+echo "out_dc_low_v = $&out_dc_low_v"
+
 tran 0.2p 2200p
 let vdi = v(inp) - v(inn)
 let vdo = v(outp) - v(outn)

@@ -28,19 +28,23 @@ rpost1 post1_drive post1 1k
 rpost2 post2_drive post2 1k
 rpost3 post3_drive post3 1k
 
-* output stage input diodes, with a series source to lift each pin
+* output stage references: a cascode diode over a degenerated reference, two vbe and about 0.1 V
+* of degeneration at full scale, with a series source to lift each pin
 vsensepre outpre pre_lift 0
 vsensemain outmain main_lift 0
 vsensepost outpost post_lift 0
-vliftpre pre_lift pre_diode {shiftpre}
-vliftmain main_lift main_diode {shiftmain}
-vliftpost post_lift post_diode {shiftpost}
+vliftpre pre_lift pre_top {shiftpre}
+vliftmain main_lift main_top {shiftmain}
+vliftpost post_lift post_top {shiftpost}
+xqsstackpre pre_top pre_top pre_diode 0 npn13G2 Nx=1
+xqsstackmain main_top main_top main_diode 0 npn13G2 Nx=1
+xqsstackpost post_top post_top post_diode 0 npn13G2 Nx=1
 xqsloadpre pre_diode pre_diode pre_degen 0 npn13G2 Nx=1
 xqsloadmain main_diode main_diode main_degen 0 npn13G2 Nx=1
 xqsloadpost post_diode post_diode post_degen 0 npn13G2 Nx=1
-xrloadpre pre_degen 0 0 rsil w=2u l=56.13u
-xrloadmain main_degen 0 0 rsil w=2u l=56.13u
-xrloadpost post_degen 0 0 rsil w=2u l=56.13u
+xrloadpre pre_degen 0 0 rppd w=2u l=20u
+xrloadmain main_degen 0 0 rppd w=2u l=4.4u
+xrloadpost post_degen 0 0 rppd w=2u l=9.5u
 
 .control
 set noaskquit
@@ -48,7 +52,7 @@ define larger(a, b) (a + b + abs(a - b)) / 2
 set worst = 0
 
 * split at three input currents
-foreach code 110 0 715 305
+foreach code 110 0 715 700 15 305
   let npre = floor($code / 100)
   let npost = $code % 100
   let bit = npre % 2
@@ -96,13 +100,19 @@ foreach code 110 0 715 305
     echo "{$case}_post_error_pct = $&error_post"
     echo "{$case}_total_error_pct = $&total"
     echo "{$case}_extra_supply_ua = $&overhead_ua"
+    let pin = v(outpre)
+    echo "{$case}_pre_pin_v = $&pin"
+    let pin = v(outmain)
+    echo "{$case}_main_pin_v = $&pin"
+    let pin = v(outpost)
+    echo "{$case}_post_pin_v = $&pin"
     let worst = larger($worst, larger(abs(error_pre), larger(abs(error_main), abs(error_post))))
     set worst = "$&worst"
   end
 end
 echo "worst_share_error_pct = $worst"
 
-* pins lifted by 0.5 V, pre 1 and post 10 at 240 uA
+* pins lifted by 0.15 V, pre 1 and post 10 at 240 uA
 alterparam itot = 240u
 alterparam cpre0 = 1
 alterparam cpre1 = 0
@@ -119,7 +129,7 @@ let base = i(vsensemain)
 set base_main = "$&base"
 let base = i(vsensepost)
 set base_post = "$&base"
-alterparam shiftpre = 0.5
+alterparam shiftpre = 0.15
 reset
 op
 let lift_pre = 100 * (i(vsensepre) / $base_pre - 1)
@@ -127,7 +137,7 @@ let pin_pre = v(outpre)
 echo "lift_pre_change_pct = $&lift_pre"
 echo "lift_pre_pin_v = $&pin_pre"
 alterparam shiftpre = 0
-alterparam shiftmain = 0.5
+alterparam shiftmain = 0.15
 reset
 op
 let lift_main = 100 * (i(vsensemain) / $base_main - 1)
@@ -135,7 +145,7 @@ let pin_main = v(outmain)
 echo "lift_main_change_pct = $&lift_main"
 echo "lift_main_pin_v = $&pin_main"
 alterparam shiftmain = 0
-alterparam shiftpost = 0.5
+alterparam shiftpost = 0.15
 reset
 op
 let lift_post = 100 * (i(vsensepost) / $base_post - 1)
@@ -154,7 +164,7 @@ alterparam tpre0 = 1
 alterparam tpost1 = 1
 alterparam tpost3 = 1
 reset
-tran 5p 100n
+tran 20p 100n 0 20p
 let ipre = i(vsensepre)
 let ipost = i(vsensepost)
 let imain = i(vsensemain)

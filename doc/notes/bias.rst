@@ -1,29 +1,57 @@
-Bias generator failures at the enable edge and at power-up
-===========================================================
+Bias generator
+==============
 
-The tail loop integrates iref on a compensation capacitor at the iref pin, and the first enable
-sequence let iref into that pin before the follower could answer. While on was low the pin first
-drained into the follower base, and then sat near gnd through a switch that opened together with
-the others. In both cases the pin charged up for a few nanoseconds after on rose. At the typical
-corner the pin reached 1.74 V and the tail overshot by 32%. At the slow corner the enable
-inverter took about 4 ns to pull its output near gnd, the pin reached 1.73 V and the wide lv
-shift pMOS saw 1.99 V from gate to drain. Now iref is parked near gnd while off, a stronger
-inverter releases the base and the level shift at once, two 1 ns RC stages bring the follower
-supply up next, and iref is released last. The loop is closed when iref arrives, the tail
-overshoots by less than 0.4% at the enable edge, and no lv device sees more than 0.99 V at any
-corner.
+Design
+------
 
-The tail follower's collector sits one Vbe below vdd, so its Vce grows as the tail falls. In the
-first version the collector stayed there with on low, and the follower showed 2.19 V Vce with
-the tail at zero. A switch and a collector pull-down fixed the off state, but at the hot corner
-the follower still reached 2.07 V at the enable edge and 2.02 V while on was high without iref,
-because the drop device then carried almost no current. A 55 kohm bleed from collector to tail
-keeps 20 uA in the drop device, and the delayed supply lets the base rise before the collector
-does. The worst case is now 1.88 V at the hot corner with on high and iref absent, and 1.34 V in
-steady operation.
+The block is a mirror with a beta helper and no loop. I(iref) flows through a
+diode-connected npn into one unit sink wired as a diode. An npn follower with four emitters
+drives the tail line, loaded by four unit sinks wired as diodes. Both npn run at 100 uA an
+emitter, so the follower returns the tail line to the reference level and its current tracks
+I(iref). The follower collector sits on an npn drop node a vbe under vdd, which keeps its
+vce under 1.6 V at every corner.
 
-An operating point computed with iref already flowing settled with the iref pin at 24.6 V and
-the follower base at 0.23 V. With the pin far above the base the shift pMOS is off, and nothing
-in the loop could pull the pin down. A diode-connected npn from the pin to the base, reverse
-biased in use, now carries that current into the base. The operating point then lands on the
-same levels as the transient at all five corners.
+A half-width copy of the unit sink, cascoded by an hv device whose gate sits on the iref
+pin, feeds a pMOS mirror of five 10 uA units. Three units give ``idacm`` and one gives
+``idacb``. The cascode gate one vbe over the reference keeps the copy drain near the
+reference drain at every corner.
+
+When ``on`` is low, the iref pin and the tail line are pulled to ground and the pMOS mirror
+is shut.
+
+.. list-table:: Ports
+   :header-rows: 1
+
+   * - Port
+     - Function
+   * - iref
+     - 100 uA reference from vdd
+   * - on
+     - enable, 1.2 V logic
+   * - tail
+     - gate line of the CML tails, a unit sink carries 100 uA
+   * - idacm, idacb
+     - 30 uA and 10 uA into the DAC reference pins
+   * - vdd, gnd
+     - 2.5 V, ground
+
+Unit bench
+----------
+
+The bench feeds 100 uA through a 10 Mohm source with a 0.5 ns edge at 1 ns. The tail line
+carries 3 pF and ten unit sinks that switch at 2.5 GHz from 24 ns. Each DAC input is an npn
+over a short diode, as in current_dac. Settling and overshoot are taken against the
+operating point with the reference on, and ``on`` is low from 40 ns to 60 ns.
+
+Design history
+--------------
+
+The earlier block held the tail with a loop, a compensation network, release delays and an
+npn clamp from the iref pin. An operating point found with iref already flowing left the pin
+at 24.6 V until the clamp was added. The loop is gone, and both the operating point and the
+power-up now follow from plain mirror relations.
+
+With the copy cascode on the drop node, the copy drain moved from 0.46 V at the cold corner
+to 0.87 V at the hot corner while the reference drain stayed near 0.55 V. The DAC
+references then spread from -11 % to +9 %. With the cascode gate on the iref pin the
+spread is -9 % to +5 %.

@@ -1,52 +1,187 @@
-Output stage mirror, gating and convergence failures
-====================================================
+Output stage
+============
 
-The first input stage took each tail input into a diode-connected sg13_hv_nmos
-of L = 1 um and copied it with a second one. At one unit of pre, 5.2 uA, the
-pre tail came out 9% high at the typical corner. The input diode sat at 0.76 V
-in weak inversion while the copy's drain sat at 1.68 V, and drain-induced
-barrier lowering at that length made the copy carry more. Each input is now a
-degenerated npn13G2 diode with an npn13G2 copy, whose Early voltage makes the
-drain difference harmless, and an sg13_hv_nmos cascode from the cascode line
-keeps the copy below 1.6 V. In DC the tails now follow 100 times their inputs
-within 1.7% at every corner and split.
+Design
+------
 
-In the first transient the tails never turned off. A single weak pMOS pulled
-the tx_on inverter output up through the gates of all the switch units, so the
-node stayed near gnd for tens of nanoseconds. Once the gates did move, the
-charge they pushed into the keeper's base line lifted it by 90 mV. The helper
-follower can only source current, so the line stayed high, the keeper master
-starved and the keeper loop fell into a relaxation cycle until the simulator
-stopped on a too-small time step. The level shift now drives two full CMOS
-inverters, one for run and one for idle. Each feed node carries a 3 pF MIM
-capacitor, which makes it the dominant pole of its loop, and the helper
-pull-downs draw about 180 uA to drain such a kick. A 5% step of the input
-currents now settles with a time constant of about 2 ns and no overshoot at the
-typical and slow corners.
+Three npn13G2 pairs share the pads, the pre and post pairs wired inverted, and each pad has an
+rsil termination of 46.0 ohm to vdd at 27 C on the typical sheet. Every tail, pad sink and keeper
+is a degenerated npn13G2 mirror of its input current with a beta helper and no other loop. There
+is no hold capacitor, no trickle current and no master or feed stage between an input and a
+tail.
 
-With ideal input sources the operating point failed at the hot corner. ngspice
-reported NaN in the self-heating node of the main pair and gave up after gmin,
-source and transient stepping. The failure followed the stiff drive of the
-pair bases: the same point converged with 30 ohm sources, or with the
-self-heating of either main transistor turned off. A 10 ohm rsil resistor now
-sits in series with every pair base, which adds roughly 1 ps to the input time
-constant. The operating point now converges at all five corners for twenty
-splits, data states and burst states, with ideal sources and with 10 ohm
-sources.
+A mirror copies its input only at equal current density, so each tail has one reference emitter
+against 100 tail emitters (ten Nx=10 devices) and the same degeneration unit under every
+emitter. With fewer tail emitters (25, say) and the ratio made up by degeneration, the copy falls
+back to the emitter ratio as the current drops, which at one unit of pre would be a factor of
+four off. At the 24 mA full scale the main tail runs at 0.24 mA per emitter with 0.14 V of
+degeneration, and at the trained swing at about 0.1 V.
 
-With pre and post at zero units the swing run stopped on a too-small time step
-at a data edge. The npn13G2 cascode of each idle master had no current
-and sat saturated, and the solver failed on that device. The master cascodes are
-now sg13_hv_nmos devices, which also pass the whole master current, and a
-long pMOS on ibkeep trickles about I(in)/1100 into each feed node so that a
-loop at zero units still conducts. The trickle adds 0.15 to 0.6% of one unit
-to a tail.
+The input current flows through a diode-connected npn13G2 into the reference collector. The
+helper's base sits on the input node, two vbe and the degeneration above ground, and the diode
+takes one of the two vbe off the reference, so neither device sees more than about 0.9 V. The
+reference therefore runs near the tail's own collector voltage. A diode-connected copy of three
+reference emitters on the helper's emitter (the drive line) makes the helper carry three times
+the input current, which keeps the helper's pole above the loop's crossover at every current.
+The helper collectors share one node, a diode and 215 ohm below vdd.
 
-At the cold corner the pad cascode reached 1.62 V on static data, because its
-base line was one diode drop below vdd and that drop grew to 0.85 V in the
-cold while the helpers drew about 1 mA through the same diode. The helpers now
-have their own diode, and the cascode diode runs at about 2 uA per emitter.
-The pad cascode now peaks at 1.55 V at the cold corner. In the same sweep a
-pre or post pair at zero units reached 0.3 V on static data, because its
-emitter floated up with no current. A 4 uA bleed on each pair emitter holds
-every pair at 0.5 V or more.
+The keepers copy the tap_bias input diode through 32 pMOS units of its own size, so their
+reference carries I(in), and the keepers carry 50 x I(in) per pad under the pad cascodes. The
+pad sinks copy four times the bias DAC current, which the DAC pulls through a pMOS diode as
+before, into 25 emitters per pad.
+
+.. list-table:: Ports
+   :header-rows: 1
+
+   * - Port
+     - Function
+   * - prep, pren, mainp, mainn, postp, postn
+     - pair bases from the predrivers
+   * - ibpre, ibmain, ibpost
+     - tail inputs, sourced by tap_bias; each tail is 100 times its input
+   * - ibsink
+     - pMOS diode that the bias DAC pulls; each pad sink is 100 times that current
+   * - ibkeep
+     - gate of the tap_bias input diode; each keeper is 50 x I(in) in burst idle
+   * - tx_on
+     - 1.2 V logic, high runs the tails
+   * - padp, padn
+     - pads, with the terminations to vdd
+   * - vdd, gnd
+     - supply
+
+Burst idle
+----------
+
+With tx_on low, a gate unit of 25 hv nMOS per tail parts each tail base line from its drive
+line and a switch grounds the base line, while the keeper line is joined to its drive line. The
+references and helpers keep running, so the drive lines stay at their working level. A gate
+unit of a hundredth of the size sits between every drive line and its reference base, so the
+reference sees the same drop as the tail. The level shift makes idle fall before run rises, so
+that at the wake no base line is grounded while its helper charges it. Each pair emitter has a
+1 Mohm rhigh resistor to ground, because an idle tail otherwise took its collector from the
+higher base and sat at 1.65 V at the hot corner.
+
+Results
+-------
+
+The unit testbench (benches/blocks/output_stage.sp) sets the tail for 400 mV per side into the
+termination beside a 50 ohm line and the sink for vdd - 0.5 V, from a copy of the termination.
+Tap_bias is stood in by pMOS units on the input diode and the predriver by followers at its
+density. The figures below are the worst over five operating points: data either way at the
+reset weights (pre 1, post 10), calibration (pre 0, post 0), the widest split (pre 7, post 15)
+and burst idle. The transient steps every DAC current by 10%, then runs data with the weights,
+20 ns into burst idle and the wake.
+
+.. list-table:: Unit testbench at each corner
+   :header-rows: 1
+
+   * - Figure
+     - typ
+     - slow
+     - fast
+     - cold
+     - hot
+   * - tail against 100 x input, worst (%)
+     - 0.38
+     - 1.06
+     - 0.18
+     - 0.85
+     - 0.44
+   * - sink against 100 x input, worst (%)
+     - 0.28
+     - 0.47
+     - 0.40
+     - 1.58
+     - 1.29
+   * - keeper against 50 x I(in) per pad (%)
+     - -0.28
+     - -0.86
+     - -0.11
+     - -1.49
+     - 1.10
+   * - pad common mode, idle against data, dc (mV)
+     - 0.36
+     - 0.11
+     - 0.49
+     - 1.37
+     - -0.69
+   * - pad common mode, idle against data, transient (mV)
+     - 2.08
+     - 2.47
+     - 1.96
+     - 2.49
+     - 2.35
+   * - tail settling to 1% after a 10% step, up and down (ns)
+     - 3.6, 3.6
+     - 4.0, 3.9
+     - 3.1, 3.1
+     - 3.3, 3.4
+     - 3.9, 3.8
+   * - swing within 5% after tx_on rises (ns)
+     - 1.95
+     - 2.45
+     - 1.95
+     - 2.95
+     - 2.95
+   * - swing overshoot at the wake (%)
+     - 5.0
+     - 4.2
+     - 1.6
+     - 13.2
+     - 7.5
+   * - worst vce, bias-fed (V)
+     - 1.40
+     - 1.27
+     - 1.50
+     - 1.55
+     - 1.38
+   * - worst vce, signal, highest and lowest (V)
+     - 1.63, 0.87
+     - 1.60, 0.69
+     - 1.66, 1.01
+     - 1.75, 1.03
+     - 1.49, 0.69
+   * - block supply with data (mA)
+     - 23.3
+     - 16.4
+     - 34.2
+     - 25.6
+     - 22.0
+
+The highest bias-fed vce at the cold corner is the pad cascode on the high pad in calibration.
+At the typical corner the block draws 23.3 mA against 21.7 mA of tails and sinks; the references,
+helpers and level shift take the rest. The return-loss bench gives a pad load of 128 fF (typ),
+130 fF (slow) and 108 fF (fast) and sdd22 of -14.4, -11.5 and -11.6 dB.
+
+Notes
+-----
+
+The first testbench drove the tail inputs from ideal current sources and stood in for an empty
+tap_bias group with a pMOS of zero units. The zero-unit device left its internal source node
+without any conductance and ngspice stopped on a singular matrix in calibration. The
+testbench now keeps one unit and turns it off with its gate at vdd, as tap_bias does.
+
+The first gate drive pulled the shifted tx_on node up through 200 kohm and ran three inverters.
+In burst idle at the fast corner every node ended in NaN after dynamic gmin, true gmin, source
+stepping and the transient start had failed in turn. The present drive, a weak pMOS in place of
+the resistor, converges in every state at every corner. Every operating point of the testbench
+still needs dynamic gmin stepping, and ngspice's self-heating limiter reports one NaN in each
+run. The limiter resets that NaN only the first time in a process, so a deck with many operating
+points can still fail on a later one.
+
+At the first wake, with each helper at 1.1 times its input and a gate of 100 units, the swing
+overshot by 47% at the typical corner. Three load emitters on each drive line settled the main
+and post tails within 2 ns, but the pre tail at one unit still rose to 3.3 times its current and
+took 14 ns. The 100-unit gate kicked its drive line up through the overlap capacitance, and a
+16 uA helper, which can only source, could not pull the line back. With 25 units the kick is a
+quarter, and the swing is within 5% in under 3 ns at every corner.
+
+The sinks and keepers put about 150 fF on each cascode emitter. With the cascode base held only
+by a diode at 20 uA, that capacitance reached the pad through the cascode and the pad load was
+200 fF at the typical corner. A 1 pF MIM capacitor on the cascode line brought it to 128 fF.
+
+In calibration a helper whose tail is at zero units sits with its drive line near 0.2 V, and
+with its collector one vbe below vdd it reached 1.68 V at the hot corner. The 215 ohm under the
+helper diode lowers the helper supply by about 0.1 V, which holds that helper at 1.55 V and
+leaves the main helper 0.37 V at the cold corner.
