@@ -9,24 +9,18 @@ import sys
 ROOT = pathlib.Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
-from smitx import calbench, cells, codes, measure, raw, spice  # noqa: E402
+from smitx import calbench, cells, measure, raw, spice  # noqa: E402
 
 
 def main(argv=None):
     parser = argparse.ArgumentParser(description="calibration bench")
     parser.add_argument("--corner", default=os.environ.get("SIGNOFF_CORNER", "typ"))
     parser.add_argument("--out", type=pathlib.Path)
-    parser.add_argument("--record", action="store_true", help="write the codes found into benches/codes.txt")
     args = parser.parse_args(argv)
     folder = args.out or pathlib.Path(os.environ.get("SIGNOFF_DIR", ROOT / "build" / "runs" / f"cal.{args.corner}"))
-    folder = folder.resolve()
     try:
         text = cells.netlist(calbench.DRIVER_CELLS)
-        figures, found = calbench.calibrate_corner(args.corner, folder, text)
-        if args.record:
-            if figures["calibration_failed"]:
-                raise spice.SimulationError("the calibration failed; no codes recorded")
-            codes.record(args.corner, *found)
+        figures, _ = calbench.calibrate_corner(args.corner, folder.resolve(), text)
     except (spice.SimulationError, measure.MeasureError, raw.RawError, ValueError) as exc:
         print(f"error: {exc}", file=sys.stderr)
         return 1

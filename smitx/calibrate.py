@@ -1,5 +1,6 @@
 """The calibration module in Icarus, replayed on comparator decisions simulated on demand."""
 
+import collections
 import pathlib
 import shutil
 import subprocess
@@ -10,6 +11,8 @@ SOURCES = [ROOT / "tb" / "cal_replay.sv", ROOT / "rtl" / "calibration.sv"]
 SELECT_PEAK = 0
 SELECT_COMMON = 2
 MAX_TRIALS = 80
+
+Result = collections.namedtuple("Result", "modulation sink failed ends order")
 
 
 class Replay:
@@ -27,7 +30,7 @@ class Replay:
             raise SimulationError(f"iverilog failed on the calibration: {proc.stderr.strip()}")
 
     def step(self, records, sink_initial):
-        """One replay: ('need', select, swap, modulation, sink) or ('codes', modulation, sink, failed, trials)."""
+        """One replay: ('need', select, swap, modulation, sink) or ('codes', modulation, sink, failed, trials, ends)."""
         path = self.folder / "records.txt"
         path.write_text("".join(f"{s} {w} {m} {k} {d}\n" for (s, w, m, k), d in records.items()))
         out = self.folder / "replay.out"
@@ -38,7 +41,7 @@ class Replay:
         if proc.returncode != 0 or not out.is_file():
             raise SimulationError(f"the calibration replay failed: {(proc.stdout + proc.stderr).strip()[-400:]}")
         words = out.read_text().split()
-        if len(words) != 5 or words[0] not in ("need", "codes"):
+        if (words[:1], len(words)) not in ((["need"], 5), (["codes"], 6)) or not all(w.isdigit() for w in words[1:]):
             raise SimulationError(f"the calibration replay wrote an unreadable line: {' '.join(words)}")
         return (words[0],) + tuple(int(w) for w in words[1:])
 
@@ -46,16 +49,19 @@ class Replay:
 def search(decide, folder, sink_initial):
     """Runs the calibration to its end, simulating each trial that it asks for.
 
-    decide(select, swap, modulation, sink) returns the comparator's decision, 0 or 1.
-    Returns (modulation, sink, failed, records in the order simulated)."""
+    decide(select, swap, modulation, sink) returns the comparator's decision, 0 or 1. Returns a
+    Result with the codes, the failure flag, the number of searches that ended at a DAC end and
+    the decisions in the order simulated."""
     replay = Replay(folder)
     records = {}
     order = []
     for _ in range(MAX_TRIALS):
         answer = replay.step(records, sink_initial)
         if answer[0] == "codes":
-            _, modulation, sink, failed, _ = answer
-            return modulation, sink, bool(failed), order
+            _, modulation, sink, failed, trials, ends = answer
+            if trials != len(order):
+                raise SimulationError(f"the calibration replay counted {trials} decisions, not {len(order)}")
+            return Result(modulation, sink, bool(failed), ends, order)
         key = answer[1:]
         if key in records:
             raise SimulationError(f"the calibration asked again for a recorded trial {key}")

@@ -27,10 +27,17 @@ module cal_replay;
   integer record_decision [MAX_RECORDS];
   int unsigned records;
   int unsigned trials;
+  int unsigned ends;
 
   calibration dut (.*);
 
   always #3.2 clk = ~clk;
+
+  // a search ends where the module checks its result against the DAC ends
+  initial ends = 0;
+  always @(posedge clk)
+    if (rst_n && (dut.state == dut.SWING || dut.state == dut.COMMON) && !dut.trial_valid && dut.at_end)
+      ends++;
 
   function automatic int find(input integer s, w, m, k);
     for (int unsigned i = 0; i < records; i++)
@@ -72,7 +79,7 @@ module cal_replay;
       @(posedge clk);
       decision_valid <= 1'b0;
       if (done) begin
-        $fdisplay(out, "codes %0d %0d %0d %0d", modulation, sink, failed, trials);
+        $fdisplay(out, "codes %0d %0d %0d %0d %0d", modulation, sink, failed, trials, ends);
         $fclose(out);
         $finish;
       end
