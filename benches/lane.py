@@ -1,5 +1,9 @@
 #!/usr/bin/env python3
-"""The lane and model benches: PRBS7 through the transistor lane, pads and channel to the far-end slicer."""
+"""The lane and model benches: PRBS7 through the transistor lane, pads and channel to the far-end slicer.
+
+The lane bench first calibrates the corner's driver level with the cal bench's own search (until
+the model exists, on which the plan runs the logic's calibration) and runs the lane with the
+codes that it found."""
 
 import argparse
 import os
@@ -10,40 +14,69 @@ import sys
 ROOT = pathlib.Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
-from smitx import bench, codes, lanedeck, measure, raw, spice  # noqa: E402
+from smitx import bench, lanedeck, measure, raw, spice  # noqa: E402
 from smitx.cells import netlist  # noqa: E402
 
-PREROLL_BITS = 220
+PREROLL_BITS = 110
 COMPARED_BITS = 128
+STEP = 1e-12
+MAX_STEP = 50e-12
+# what the lane prints of the calibration that it runs first
+CAL_FIGURES = ("swing_mvppd", "cm_error_mv", "modulation_code", "sink_code", "calibration_failed", "cpu_s")
 
 
+def cpu_seconds():
+    return resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime
 
-def run_lane(corner, folder, codes, compared=COMPARED_BITS, preroll=PREROLL_BITS, plot=None):
+
+def run_lane(corner, folder, codes, compared=COMPARED_BITS, preroll=PREROLL_BITS, plot=None, max_step=MAX_STEP):
     folder = spice.prepare(folder)
-    first = preroll * bench.UI
+    start = cpu_seconds()
+    cell = lanedeck.launch_cell(corner, folder)
+    states, degenerations, reference = lanedeck.level_states(corner, folder, codes, bench.prbs_words()[0])
+    edges = lanedeck.ser_clock_edges(corner, folder, states, cell)
+
+    first = lanedeck.CLOCK_START + preroll * bench.UI
     stop = first + (compared + 2) * bench.UI
+    tails = sorted({top for parts in degenerations.values() for top, bottom, _ in parts}
+                   | {bottom for parts in degenerations.values() for _, bottom, _ in parts if bottom != "0"})
     control = "\n".join([
         ".save v(rxp) v(rxn) v(farp) v(farn) v(padp) v(padn) v(clk_ser) i(vvdd) i(vvddl)",
+        ".save " + " ".join(f"v(xlane.{node})" for node in tails),
         ".control",
         "set filetype=binary",
-        f"tran 5p {stop:.5g}",
+        f"tran {STEP:.3g} {stop:.6g} 0 {max_step:.3g}",
         "write lane.raw",
+        "rusage all",
         ".endc",
     ])
-    deck = lanedeck.build_deck(corner, folder, codes, control)
-    before = resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime
+    deck, changes = lanedeck.lane_deck(corner, folder, codes, control, cell, states, edges, stop)
+    before = cpu_seconds()
     spice.run(deck, folder, name="lane")
-    cpu = resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime - before
+    lane_cpu = cpu_seconds() - before
+
     data = raw.read(folder / "lane.raw")
     t = data["time"]
+    vdd, vddl = bench.conditions(corner)
+    lanedeck.launch_settled(t, data["v(clk_ser)"], changes, vddl)
     rx = data["v(rxp)"] - data["v(rxn)"]
     result = measure.eye(t, rx, bench.UI, first, compared, band=bench.SLICER_BAND)
     cap_p = data["v(farp)"] - data["v(rxp)"]
     cap_n = data["v(farn)"] - data["v(rxn)"]
     baseline = float(measure.sample(t, cap_p - cap_n, first))
-    vdd, vddl = bench.conditions(corner)
     energy = measure.energy_per_bit(t, [(vdd, -data["i(vvdd)"]), (vddl, -data["i(vvddl)"])],
                                     first, first + compared * bench.UI, 1 / bench.UI)
+
+    # the launch flip-flops are latches here, so their energy comes from the cell's own run
+    energy += cell["energy"] * bench.LAUNCH_COUNT / (bench.SER_PERIOD / bench.UI)
+
+    waves = {node: data[f"v(xlane.{node})"] for node in tails}
+    window = lanedeck.TAIL_WINDOW_BITS * bench.UI
+    early = lanedeck.tail_currents(t, waves, degenerations, first - window, first)
+    late = lanedeck.tail_currents(t, waves, degenerations, stop - window, stop)
+    early_errors, early_worst = lanedeck.tail_errors(reference, early)
+    late_errors, late_worst = lanedeck.tail_errors(reference, late)
+
     figures = {
         "errors": result["errors"],
         "bits": result["bits"],
@@ -51,14 +84,25 @@ def run_lane(corner, folder, codes, compared=COMPARED_BITS, preroll=PREROLL_BITS
         "eye_width_ui": result["width"],
         "energy_pj_per_bit": energy * 1e12,
         "baseline_mv": baseline * 1e3,
-        "cpu_s_per_bit": cpu / (stop / bench.UI),
+        "cpu_s_per_bit": lane_cpu / ((stop - lanedeck.CLOCK_START) / bench.UI),
+        "cpu_s": cpu_seconds() - start,
     }
+    for tap in lanedeck.TAPS:
+        figures[f"tail_{tap}_ma"] = reference[tap] * 1e3
+        figures[f"tail_{tap}_start_error_pct"] = early_errors[tap] * 100
+        figures[f"tail_{tap}_end_error_pct"] = late_errors[tap] * 100
     if plot:
         draw_eye(t, rx, first, compared, result, plot, corner)
+
+    failures = []
     if abs(baseline) > 0.002:
-        raise spice.SimulationError(f"the far-end baseline is {baseline * 1e3:.2f} mV before the first "
-                                    "compared bit, beyond 2 mV")
-    return figures
+        failures.append(f"the far-end baseline is {baseline * 1e3:.2f} mV before the first compared bit, "
+                        "beyond 2 mV")
+    for label, errors, worst in (("before the first compared bit", early_errors, early_worst),
+                                 ("over the run's last ten bits", late_errors, late_worst)):
+        if abs(errors[worst]) > lanedeck.TAIL_TOLERANCE:
+            failures.append(f"the {worst} tail is {errors[worst] * 100:+.2f}% from its operating point {label}")
+    return figures, failures
 
 
 def draw_eye(t, rx, first, compared, result, path, corner):
@@ -85,7 +129,8 @@ def draw_eye(t, rx, first, compared, result, path, corner):
 
 def model_figures(corner, folder):
     """What the model has so far: the channel's loss, and the far-end pulse of one isolated
-    main-tap bit from the predrivers and output stage at the corner, with the FFE weights."""
+    main-tap bit from the predrivers and output stage at the corner, with the FFE weights and
+    the plan's codes (no calibration runs in this bench)."""
     folder = spice.prepare(folder)
     vdd, vddl = bench.conditions(corner)
     deck = "\n".join([
@@ -126,7 +171,7 @@ def model_figures(corner, folder):
     body = [
         bench.supplies(),
         bench.reference_current(steady=True),
-        lanedeck.code_lines(codes.lookup(corner) + (bench.FFE_PRE, bench.FFE_POST), vddl),
+        lanedeck.code_lines(bench.plan_codes(corner) + (bench.FFE_PRE, bench.FFE_POST), vddl),
         bit("pre", start - bench.UI), bit("main", start), bit("post", start + bench.UI),
         "vcmpclk cmpclk 0 0",
         "xdriver prep pren mainp mainn postp postn iref on tx_on",
@@ -161,21 +206,27 @@ def main(argv=None):
     parser.add_argument("--compared", type=int, default=COMPARED_BITS)
     parser.add_argument("--preroll", type=int, default=PREROLL_BITS)
     parser.add_argument("--plot", type=pathlib.Path)
+    parser.add_argument("--max-step", type=float, default=MAX_STEP, help="largest time step (s)")
     args = parser.parse_args(argv)
     folder = args.out or pathlib.Path(os.environ.get("SIGNOFF_DIR", ROOT / "build" / "runs" / f"{args.bench}.{args.corner}"))
     try:
         if args.bench == "model":
-            figures = model_figures(args.corner, folder)
+            figures, failures = model_figures(args.corner, folder), []
         else:
-            modulation, sink = codes.lookup(args.corner)
+            calibrated, (modulation, sink) = lanedeck.lane_codes(args.corner, folder)
             found = (modulation, sink, bench.FFE_PRE, bench.FFE_POST)
-            figures = run_lane(args.corner, folder, found, args.compared, args.preroll, args.plot)
+            figures, failures = run_lane(args.corner, folder, found, args.compared, args.preroll, args.plot,
+                                         args.max_step)
+            figures.update({f"cal_{key}": calibrated[key] for key in CAL_FIGURES})
+            figures["cpu_s"] += calibrated["cpu_s"]
     except (spice.SimulationError, measure.MeasureError, raw.RawError, ValueError) as exc:
         print(f"error: {exc}", file=sys.stderr)
         return 1
     for key, value in figures.items():
         print(f"{key} = {value:.6g}")
-    return 0
+    for failure in failures:
+        print(f"error: {failure}", file=sys.stderr)
+    return 1 if failures else 0
 
 
 if __name__ == "__main__":

@@ -4,51 +4,50 @@ Failures met while assembling the lane and the calibration path
 Each entry is a failure seen when the transistor blocks first ran together, its cause and
 the fix that is now in the benches or the blocks.
 
-No operating point for the whole lane, and a slow start after power-up
-----------------------------------------------------------------------
+No operating point for the whole lane
+-------------------------------------
 
-Failure: with the bias running, ngspice finds no DC operating point for the whole lane; gmin
-and source stepping fail, and the transient operating point stopped on a NaN in the npn13G2
+Failure: with the bias running, ngspice found no DC operating point for the whole lane; gmin
+and source stepping failed, and the transient operating point stopped on a NaN in the npn13G2
 self-heating limit. Each of these ran without an operating point at the typical corner
 (runs of 2026-12-20): every node of the driver level held at its own operating point (28
 CPU minutes), the same with the bias block off (15), the plain lane with the reworked sense
 path (10), the lane with tx_on low (6), the lane with its word source replaced by static
-data (5), and every node held at the state of a power-up run (14). The driver level alone
-converges in about 10 s. Starting from initial conditions without an operating point (uic)
-fails at the first time point, because the devices' inner nodes (VBIC collector and base,
-PSP gate and source) cannot be given initial values and start at zero.
+data (5), and every node held at the state of a power-up run (14).
 
-A lane that powers up from zero supplies runs, but in a run of the driver level alone at the
-typical corner the output stage's tails only started about 30 ns after the reference current,
-whether tx_on rose at 11 ns or was high from the start. Each tail loop's 3 pF hold capacitor
-(main_feed and its kin) starts from zero, and the modulation DAC's reference node rose by
-90 mV between 14 and 26 ns, taking the DAC's mirror gate from 0.387 to 0.461 V; the first
-swing was then over 1 Vpp differential and still settling at 38 ns. Holding the DACs' mirror
-gates and the npn13G2 thermal nodes at their operating-point values through .ic does not
-change this. Holding more nodes through bench conductances after the supply ramp and
-releasing them at 5 ns stopped the run with a time step too small within 1.8 ns of the
-release, in a predriver's gain pair or in the output stage's switching pair.
+Cause: the serialiser has no operating point from ngspice's own start even alone. With its
+clocks and data static it ran 27 CPU minutes through gmin stepping, source stepping and the
+transient operating point and stopped at a cmos_to_cml cascode. Its two halves solve apart: the
+TSPC ranks in 19 s by dynamic gmin stepping and the CML stages (level shifters, 8:4 muxes,
+retimers and 4:1 muxes) in 15 s by true gmin stepping, but no single stepping schedule carries
+both. The clock tree and the driver level each solve alone in seconds.
 
-Fix: none yet. The lane bench powers up with the DACs' mirror gates and the driver's thermal
-nodes at their operating-point values, and its compared bits fall before the output stage
-has settled, so the data rows stand on the pending list. The next steps are a start-up aid
-for the output stage's tail loops, which a burst wake also needs, and a look at the
-modulation DAC's reference during start-up.
+Fix: the lane bench solves each level alone, with the levels it hangs from as sources at their
+own operating points: the driver level with static taps (its bias line feeds the other levels'
+tails), the clock tree with the bench clocks held at their first level, the serialiser's TSPC
+ranks with the first launch word, and its CML stages with the ranks' outputs. The voltages of
+about 3000 nodes from these points are nodesets of the whole lane, whose operating point then
+converges in plain Newton iterations, 77 s at typ. The CML divider comes out of the static point
+balanced (its outputs equal to 0.1 mV), and the first clock edge resolves it within 0.2 ns.
+
+A power-up is no substitute. The first bench powered up from zero supplies with .ic on the slow
+nodes of the driver, but .ic holds its nodes only during the operating point at t = 0, where the
+ramped supplies are still zero, so it cannot give the lane its running state.
 
 Far-end baseline
 ----------------
 
 Failure: the far end's 10 nF coupling capacitors with 50 ohm terminations have a time
 constant of about 0.5 us. Started uncharged, they took the pads' common mode, about
-vdd - 0.5 V, as a step that had not decayed by the first compared bit. A series source at
-that level, there from the start, then went wrong in a power-up: the pads start at zero with
-the supplies, so the capacitors charged to minus the common mode, and the terminations drew
-about 40 mA a side through the channel and held the pads near 1.33 V.
+vdd - 0.5 V, as a step that had not decayed by the first compared bit. An operating point with
+static data charges them to the static far-end levels instead, whose difference would then
+decay through the compared bits.
 
-Fix: each coupling capacitor sits behind a series source that stands for the charge of a
-link that has run for a millisecond; in a power-up it rises from zero with the supplies.
-Both sides start equal, and the bench fails if the far-end baseline is more than 2 mV from
-zero before the first compared bit.
+Fix: while the operating point is found, a bench switch holds each receiver node at half the
+far-end difference with its own side's sign, so both capacitors start with the same charge,
+the far end's common mode, as in a link that has carried balanced data for a long time. The
+switches open within the first picosecond. The bench fails if the far-end baseline is more
+than 2 mV from zero before the first compared bit; it read 0.016 mV at typ.
 
 Time step stall at the launch flip-flops
 ----------------------------------------
@@ -57,7 +56,36 @@ Failure: with an ideal source straight on vddl, the 32 kit flip-flops switching 
 clk_ser edge drove the time step below its minimum.
 
 Fix: both supplies reach the lane through a small source resistance into a bypass capacitor
-(0.1 ohm and 100 pF on vddl, 0.02 ohm and 1 nF on vdd), as a real supply does.
+(0.1 ohm and 100 pF on vddl, 0.02 ohm and 1 nF on vdd), as a real supply does. The lane bench
+now drives the serialiser from launch latches instead of the flip-flops.
+
+Event-driven launch sources doubled the time points
+---------------------------------------------------
+
+Failure: launch sources built from XSPICE parts (an adc_bridge on clk_ser, a d_state machine
+holding the words and dac_bridge outputs) made the lane cost 7.8 CPU s a bit. In a run of the
+clock tree alone for 10 ns, one adc_bridge on a constant node raised the accepted time points
+from 1219 to 2165 and the rejected ones from 64 to 584, although it never switched. The cause
+inside ngspice was not found.
+
+Fix: the launch latches are analog bench parts (a hold capacitor behind a smooth switch on a
+delayed copy of clk_ser for each bit); over the same 3 ns of the lane they need 2955 Newton
+iterations against 4149 with the XSPICE sources.
+
+Time step too small after a NaN in the npn13G2 self-heating model
+------------------------------------------------------------------
+
+Failure: six runs stopped with a time step too small right after ngspice reported "The
+temperature limiting function received NaN": five lanes at an npn13G2 follower of sense_select
+(xqemitn), and a run of the clock tree alone at the tail of cml_to_cmos (xqstail). Four of the
+lanes had clocks without breakpoints and stopped between 80 and 132 ps, the fifth had
+``chgtol=1e-13``, and the clock-tree run allowed 50 ps steps. The same decks with the pulse
+clocks, the default tolerances or steps of at most 10 ps ran through. The cause inside the model
+was not found.
+
+Fix: the lane bench keeps the pulse clocks, whose breakpoints shorten the step at every clock
+edge, and ngspice's default tolerances; its run of the clock tree alone, which times the launch
+data, takes steps of at most 10 ps.
 
 Slow comparator inputs
 ----------------------
@@ -74,9 +102,11 @@ altering the code sources between transient runs. Under the sign-off runner, run
 corner stopped with a segmentation fault, and one mismatch sample with a heap error
 ("free(): invalid next size") after nine trials. The cause inside the library was not found.
 
-Fix: each trial is now a batch ngspice run of its own. The header's fixed seed draws the same
-mismatch in each run of a sample, which the bench's repeat test checks: the first trial is run
-again at the end and must give the same decision and detector voltages.
+Fix: the cal bench runs one ngspice process a sample in pipe mode (``ngspice -p``), which
+takes its commands on stdin, and the shared library is not used. The deck is parsed once, so
+the header's fixed seed draws one mismatch for every decision of the sample, and the bench
+repeats its first decision at the end and requires the same decision and detector voltages.
+The note on the cal bench gives the details.
 
 Operating points of the calibration trials
 ------------------------------------------
@@ -87,9 +117,11 @@ predriver's gain pair), and the run at hot stopped at the comparator's first clo
 a time step too small. With both DAC codes at zero the driver level has no operating point
 that ngspice finds at all.
 
-Fix, in part: a trial tries three settings in turn: gear integration with a 1 Tohm shunt on
-every node (1 pA a volt), the same with noopiter, and the same with gmin at 1e-10; the bench
-prints how many trials needed a second or third try. In the runs of 2026-12-20 this carried
-every trial at typ, slow, fast and hot (three retries at fast), but at cold a trial with
-modulation code 736 failed all three, so the cold corner has no calibration yet. The
-searches start at mid-scale and never visited a zero code.
+First fix, since withdrawn: a trial tried three settings in turn (gear integration with a
+1 Tohm shunt on every node, the same with noopiter, the same with gmin at 1e-10). A structure
+that needs a node shunt or a special option to converge is to be redesigned rather than
+propped up, so the settings are gone: the cal bench runs with the kit's default options, and
+the driver's bias chain was reworked as plain degenerated mirrors (notes on the output stage,
+tap bias, current DAC and bias block). Every operating point of the driver level still needs
+dynamic gmin stepping, and at the slow and cold corners some decisions still find none; this
+stands open in the pending list (cal_convergence).

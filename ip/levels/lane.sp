@@ -39,6 +39,22 @@ xlaunch29 s29 clk_ser d29 vddl vddl gnd sg13g2_dfrbpq_1
 xlaunch30 s30 clk_ser d30 vddl vddl gnd sg13g2_dfrbpq_1
 xlaunch31 s31 clk_ser d31 vddl vddl gnd sg13g2_dfrbpq_1
 
+xanalog s0 s1 s2 s3 s4 s5 s6 s7 s8 s9 s10 s11 s12 s13 s14 s15 s16 s17 s18 s19 s20 s21 s22 s23 s24 s25 s26 s27 s28 s29 s30 s31
++ ckip ckin ckqp ckqn iref on tx_on
++ mod0 mod1 mod2 mod3 mod4 mod5 mod6 mod7 mod8 mod9
++ sink0 sink1 sink2 sink3 sink4 sink5 sink6 sink7 sink8 sink9
++ pre0 pre1 pre2 post0 post1 post2 post3 sel0 sel1 swap cmpclk cmpout
++ padp padn clk_ser clk_word vdd vddl gnd smitx_analog
+.ends smitx_lane
+
+* the lane without its launch flip-flops, which are logic; benches may drive s0 to s31 directly
+.subckt smitx_analog s0 s1 s2 s3 s4 s5 s6 s7 s8 s9 s10 s11 s12 s13 s14 s15 s16 s17 s18 s19 s20 s21 s22 s23 s24 s25 s26 s27 s28 s29 s30 s31
++ ckip ckin ckqp ckqn iref on tx_on
++ mod0 mod1 mod2 mod3 mod4 mod5 mod6 mod7 mod8 mod9
++ sink0 sink1 sink2 sink3 sink4 sink5 sink6 sink7 sink8 sink9
++ pre0 pre1 pre2 post0 post1 post2 post3 sel0 sel1 swap cmpclk cmpout
++ padp padn clk_ser clk_word vdd vddl gnd
+
 xserial s0 s1 s2 s3 s4 s5 s6 s7 s8 s9 s10 s11 s12 s13 s14 s15 s16 s17 s18 s19 s20 s21 s22 s23 s24 s25 s26 s27 s28 s29 s30 s31 clk_ser clk625 d1ip d1in d1qp d1qn bip bin bqp bqn
 + prep pren mainp mainn postp postn vtail vdd vddl gnd serialiser
 xclocks ckip ckin ckqp ckqn bip bin bqp bqn d1ip d1in d1qp d1qn clk625 clk_ser clk_word vtail vdd vddl gnd
@@ -47,4 +63,4 @@ xdriver prep pren mainp mainn postp postn iref on tx_on
 + mod0 mod1 mod2 mod3 mod4 mod5 mod6 mod7 mod8 mod9
 + sink0 sink1 sink2 sink3 sink4 sink5 sink6 sink7 sink8 sink9
 + pre0 pre1 pre2 post0 post1 post2 post3 sel0 sel1 swap cmpclk cmpout padp padn vtail vdd vddl gnd driver
-.ends smitx_lane
+.ends smitx_analog
