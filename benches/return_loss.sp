@@ -10,7 +10,7 @@ xpadn padn vdd 0 pad
 xbare prep pren mainp mainn postp postn barepre baremain barepost baresink ibkeep tx_on barep baren vdd 0 output_stage
 
 * tap bias input diode and the typical currents, recalibrated below for the corner
-xmtap ibkeep ibkeep vdd vdd sg13_hv_pmos w=2u l=1u ng=1 m=32 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+xmtap ibkeep ibkeep vdd vdd sg13_hv_pmos w=8u l=1u ng=1 m=32 as=2.72p ad=2.72p ps=16.68u pd=16.68u
 iin ibkeep 0 167u
 ipre vdd ibpre 5.22u
 imain vdd ibmain 109.6u

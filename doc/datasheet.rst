@@ -124,9 +124,37 @@ Characteristics
 All figures below are schematic: transistor netlists with estimated wire loads, nothing
 extracted. Each names the run that made it.
 
-Calibration path (cal bench, one run at each corner without mismatch, 2026-12-20). The swing
-is read from the pad waveform with the codes that the calibration module picked; the limits
-are 760 to 840 mVppd and +/-25 mV.
+Data through the lane (lane bench at typ, run of 2026-12-20). The bench first calibrates the
+corner's driver level with the cal bench's own search, then runs the whole transistor lane with
+those codes and the reset FFE weights (pre 1, post 10) from an operating point of the whole
+lane, 110 bits of pre-roll and 128 compared bits of PRBS7 through the project's channel.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Result
+   * - errors at the far-end slicer (+/-20 mV band, best phase)
+     - 0 of 128
+   * - far-end eye height and width
+     - 164.5 mV, 0.71 UI
+   * - energy, both supplies with clock buffers and the launch flip-flops
+     - 26.14 pJ/bit (the limit is 25)
+   * - far-end baseline before the first compared bit
+     - -0.01 mV
+   * - tails of the output stage (pre, main, post) against their operating point
+     - 0.51, 10.64, 5.07 mA, within 1.0% before the first compared bit
+   * - codes found by the calibration (modulation, bias)
+     - 680, 335
+   * - cost
+     - 5.45 CPU s a bit for the lane's run, 3020 CPU s in all with the calibration (1601)
+
+.. image:: eye_typ.png
+
+Calibration path (cal bench, one sample without mismatch at each corner, runs of 2026-12-20;
+the typical row is the lane bench's own calibration). The swing is read from the pad waveform
+with the codes that the calibration module picked; the limits are 760 to 840 mVppd and
++/-25 mV.
 
 .. list-table::
    :header-rows: 1
@@ -136,54 +164,53 @@ are 760 to 840 mVppd and +/-25 mV.
      - Common-mode error (mV)
      - Modulation code
      - Bias code
-     - Trials
+     - CPU s
    * - typ
-     - 817.6
-     - -2.6
-     - 711
-     - 326
-     - 40
-   * - slow
-     - 878.2 (over the limit)
-     - -6.2
-     - 655
-     - 30
-     - 40
-   * - fast
-     - 790.7
-     - -1.1
-     - 848
-     - 729
-     - 40 (3 retried with other convergence settings)
+     - 793.7
+     - -0.68
+     - 680
+     - 335
+     - 1601
    * - hot
-     - 827.7
-     - -0.7
-     - 679
-     - 249
-     - 40
+     - 791.0
+     - +2.57
+     - 636
+     - 268
+     - 2243
+   * - slow
+     - no figure: the twelfth decision had no operating point
+     -
+     -
+     -
+     -
    * - cold
-     - no figure: a trial had no operating point
+     - no figure: two runs stopped at the second decision's operating point; the first decision
+       alone takes about 440 CPU s
      -
      -
      -
-     - 14
+     -
+   * - fast
+     - no figure: a decision takes about 170 CPU s, so a sample runs about 110 CPU minutes,
+       past the bench's limit in CI
+     -
+     -
+     -
+     -
 
-With the kit's mismatch, ten samples at typical (CI run of 2026-12-20) trained 611 to
-1151 mVppd and ended -54 to +31 mV from the common-mode target, far beyond both limits; the
-swapped pair does not cancel what drives this, and its cause is not found yet.
+With the kit's mismatch the ten samples at typical run in CI only. Before the rework of the
+bias chain they trained 611 to 1151 mVppd (CI run of 2026-12-20), and after it seed 3 stopped
+at its fourth decision on an operating point that ngspice did not find (note on the cal bench).
 
-At the slow corner the common-mode search moved the bias code from 320 to 30 after the swing
-search, and the swing moved with it; the plan's logic moves the modulation code with each
-bias step, which the first calibration module does not yet do.
+Device voltages in DC (devices bench at typ, run of 2026-12-20, 99 CPU s): the worst Vce of a
+bias-fed npn13G2 1.49 V (limit 1.6 V), of a signal npn13G2 1.70 V (limit 2.0 V), the largest
+collector current per emitter 2.22 mA (limit 3 mA) and the largest voltage across an sg13_lv
+device 1.20 V (limit 1.32 V), over the driver level at both ends of the calibration range with
+data one and zero, in burst idle, and every block's unit bench.
 
-Data through the lane: not yet carried. The lane bench runs every block as transistors, but
-its output stage has not started its tails within the run, so all 128 compared bits fail at
-typical (CI run of 2026-12-20; see Limitations). The energy that run reads, 21.3 pJ/bit, is
-that of a lane without its output tails, and no figure of a running lane.
-
-Output stage with pads (return_loss deck, CI run of 2026-12-20): sdd22 at most -14.48 dB at
-typical and -11.53 dB at the worst corner (slow); the lane's own load on each pad 118.7 fF
-at typical and 126.2 fF at the worst corner (slow).
+Output stage with pads (return_loss deck at typ, run of 2026-12-20): sdd22 at most -14.37 dB
+and the lane's own load on each pad 128.8 fF; the output stage note gives -11.5 dB and 130 fF
+at the slow corner.
 
 Channel: 14.00 dB of loss at 5 GHz (channel tests, ngspice AC run of the generated ladder).
 
@@ -191,20 +218,23 @@ Supply current of the blocks
 ----------------------------
 
 Each block's design note gives the current that its unit bench drew at the typical corner.
-The lane's own supply currents come with a lane run that settles.
+The lane's 26.14 pJ/bit at 10 Gb/s is 261 mW from both supplies.
 
 Limitations
 -----------
 
-* The lane does not yet carry data in its bench. ngspice finds no operating point for the
-  whole lane, and after a power-up the output stage's tail loops start only about 30 ns
-  after the reference current, while the modulation DAC's reference node rises by 90 mV and
-  its mirror gate drifts. The rows of data, eye and energy stand on the pending list.
-* The cal bench has no figure at the cold corner: one trial had no operating point under
-  any of the three convergence settings it tries.
-* The first calibration module does not move the modulation code with the bias code, so the
-  swing at the slow corner ends 38 mV over its limit.
-* With mismatch the trained swing and common mode miss their limits by far (see above).
-* No logic, model, burst bench, layout or planted fault exists yet.
+* The energy is 26.14 pJ/bit at typical, over the limit of 25.
+* The driver level's operating point needs dynamic gmin stepping at every code, and at the
+  slow and cold corners some decisions of the calibration find none, so those corners have
+  no calibration and no lane run. A calibration sample costs about 25 CPU minutes at typical
+  against the plan's 3, and the lane 5.45 CPU s a bit against 2.
+* The first calibration module searches the swing and then the common mode; it does not yet
+  move the modulation code with each bias step as the plan's logic will.
+* The bias DAC is not monotonic in one mismatch sample (note on the current DAC).
+* Each output pair's emitter node has a 1 Mohm bleed to ground, a trickle that the output
+  stage is to be redesigned without.
+* The lane bench launches its 32 inputs from bench latches with the kit flip-flop's measured
+  delay, edges and output resistance, not yet at the routed delay.
+* No logic, model, burst or start bench, layout or planted fault exists yet.
 * In transient, TSPC dynamic nodes and fast CMOS edges take sg13_lv devices to 1.38 to
   1.54 V for up to a clock phase; only the DC limit of 1.32 V is held.

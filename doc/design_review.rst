@@ -46,9 +46,10 @@ is not built yet says so, and its case stands in ``signoff/pending``.
        far-end capacitors to the de-emphasised level, and half the compared bits
        fall inside the slicer band.
      - blocking
-     - The far-end capacitors start balanced (a series source that rises with
-       the supplies stands for their charge), 220 bits run before the first
-       compared bit, and the lane reports the baseline there.
+     - The far-end capacitors start balanced: while the lane's operating point
+       is found, bench switches hold the receiver nodes so that both capacitors
+       carry the far end's common mode. 110 bits run before the first compared
+       bit, and the lane reports the baseline there.
      - The lane bench, which fails when the baseline is beyond 2 mV.
    * - 5
      - A step of pad current settles through the far-end coupling with a time
@@ -80,9 +81,8 @@ is not built yet says so, and its case stands in ``signoff/pending``.
      - serious
      - One serial map, which the RTL and the lane bench both read. The lane
        compares the far-end bits with PRBS7 itself.
-     - The lane bench's PRBS7 check and the serial map's tests. The lane does not
-       yet start settled in its bench, so the check has not run on transistors;
-       the RTL that reads the map is not built yet.
+     - The lane bench's PRBS7 check on transistors at typical and the serial
+       map's tests. The RTL that reads the map is not built yet.
    * - 9
      - The swing error table added to 10.3 mV against 10 mV, and the rsil
        dividers' mismatch after the swap added 5 to 7 mV more.
@@ -96,8 +96,9 @@ is not built yet says so, and its case stands in ``signoff/pending``.
      - serious
      - A hot corner, and followers' pull-downs above 1.4 V are resistors,
        cascodes or sg13_hv devices.
-     - The hot corner is in the limits. The devices bench runs at typical only
-       so far.
+     - The hot corner is in the limits. The devices bench's rows are held at
+       the typical corner so far; at the slow corner it found no operating point
+       for one driver state (run of 2026-12-20).
    * - 11
      - With static data the output pair's off side sees 1.73 to 1.8 V at -40 C,
        over the 1.6 V of a bias-fed device.
@@ -111,8 +112,7 @@ is not built yet says so, and its case stands in ``signoff/pending``.
      - minor
      - Retimer i launches on the edge that opens slot i + 2, which no tap reads.
      - The retimer's own setup and hold per slot at the slow and fast corners
-       are in its unit bench. The lane's PRBS7 check and eye, once the lane
-       starts settled in its bench.
+       are in its unit bench. The lane's PRBS7 check and eye at typical.
    * - 13
      - The timing margin had two readings, 0.32 and 0.4 UI.
      - minor
@@ -121,8 +121,8 @@ is not built yet says so, and its case stands in ``signoff/pending``.
    * - 14
      - The claim that reset redraws the kit's mismatch at each alterparam.
      - not a fault
-     - None. Each cal trial is now a batch run of its own, and the header's
-       fixed seed draws the same mismatch in each run of a sample.
+     - None. The cal bench parses its deck once a sample, so the header's fixed
+       seed draws one mismatch for every decision of the sample.
      - The cal bench repeats its first trial after the others and requires the
        same decision and detector voltages.
    * - 15

@@ -60,7 +60,7 @@ Link               Current
 bias idacm         30 uA sourced into the modulation DAC's iref pin
 bias idacb         10 uA sourced into the bias DAC's iref pin
 DAC out            sinks code / 1024 x 8 x I(iref), so 240 uA and 80 uA full scale
-tap_bias in        diode-connected sg13_hv_pmos, 32 units of W = 2 um, L = 1 um, that
+tap_bias in        diode-connected sg13_hv_pmos, 32 units of W = 8 um, L = 1 um, that
                    the modulation DAC pulls its current through
 tap_bias outputs   source npre/32, (32 - npre - npost)/32 and npost/32 of I(in)
 output tails       100 x the current in each tail input, 24 mA full scale in all
@@ -155,8 +155,9 @@ cml_divider
 predriver
   Emitter followers from a cml_mux4 output to one pair of the output stage.
   Outputs sit one Vbe below the CML levels with at least 0.3 V single-ended
-  swing, and drive the main pair's input capacitance with 10 to 90% edges
-  under 25 ps.
+  swing, and drive the main pair's input capacitance with 10 to 90% rises of
+  18 to 27 ps and falls of 24 to 45 ps over the five corners (predriver unit
+  bench); the plan's aim of 25 ps is met by the rises only.
 
 output_stage
   Three npn13G2 pairs on the pads, pre and post wired inverted, each tail 100

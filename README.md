@@ -26,17 +26,25 @@ and names the run that made it. The limits are the specification's.
 
 | Figure | Limit | Result | Run |
 |---|---|---|---|
-| PRBS7 errors at the far-end slicer, typical | 0 | 128 of 128: the output stage has not started its tails within the run | lane bench at typ, CI run of 2026-12-20 |
-| Energy, typical | at most 25 pJ/bit | 21.3 pJ/bit, of a lane whose output tails have not started: no figure of a running lane | lane bench at typ, CI run of 2026-12-20 |
-| Calibrated swing with mismatch, ten samples at typical | 760 to 840 mVppd | 611 to 1151 mVppd (unmet); common-mode error -54 to +31 mV (unmet) | cal bench, CI run of 2026-12-20 |
-| Calibrated swing, typical | 760 to 840 mVppd | 817.6 mVppd (codes 711, 326) | cal bench at typ, 2026-12-20 |
-| Common-mode error, typical | within 25 mV | -2.6 mV | cal bench at typ, 2026-12-20 |
-| Calibrated swing, slow / fast / hot | 760 to 840 mVppd | 878.2 (unmet) / 790.7 / 827.7 mVppd | cal bench at each corner, 2026-12-20 |
-| Common-mode error, slow / fast / hot | within 25 mV | -6.2 / -1.1 / -0.7 mV | cal bench at each corner, 2026-12-20 |
-| Calibration at cold | a figure | none: one trial had no operating point | cal bench at cold, 2026-12-20 |
-| Return loss, output stage with pads | at most -10 dB | -14.48 dB at typ; worst -11.53 dB (slow) over the five corners | return_loss deck, CI run of 2026-12-20 |
-| Lane's own load on each pad | at most 140 fF | 118.7 fF at typ; worst 126.2 fF (slow) | return_loss deck, CI run of 2026-12-20 |
+| PRBS7 errors at the far-end slicer, typical | 0 | 0 of 128 compared bits | lane bench at typ, run of 2026-12-20 |
+| Far-end eye at the slicer, typical | at least 60 mV and 0.40 UI (on the extracted stage) | 164.5 mV, 0.71 UI | lane bench at typ, run of 2026-12-20 |
+| Energy, typical, both supplies with clock buffers | at most 25 pJ/bit | 26.14 pJ/bit (unmet) | lane bench at typ, run of 2026-12-20 |
+| Far-end baseline before the first compared bit | within 2 mV | -0.01 mV | lane bench at typ, run of 2026-12-20 |
+| Calibrated swing and common-mode error, typical | 760 to 840 mVppd, within 25 mV | 793.7 mVppd, -0.68 mV (codes 680, 335) | the lane bench's own calibration at typ, run of 2026-12-20 |
+| Calibrated swing and common-mode error, hot | 760 to 840 mVppd, within 25 mV | 791.0 mVppd, +2.57 mV (codes 636, 268) | cal bench at hot, run of 2026-12-20 |
+| Calibration at slow and cold | a figure | none: a decision's operating point is not found (unmet) | cal bench at slow and cold, runs of 2026-12-20 |
+| Worst Vce of a bias-fed npn13G2, typical | at most 1.6 V | 1.49 V | devices bench at typ, run of 2026-12-20 |
+| Worst Vce of a signal npn13G2, typical | at most 2.0 V | 1.70 V | devices bench at typ, run of 2026-12-20 |
+| Worst collector current per emitter, typical | at most 3 mA | 2.22 mA | devices bench at typ, run of 2026-12-20 |
+| Worst sg13_lv terminal voltage in DC, typical | at most 1.32 V | 1.20 V | devices bench at typ, run of 2026-12-20 |
+| Return loss, output stage with pads | at most -10 dB | -14.37 dB at typ | return_loss deck at typ, `signoff sim` run of 2026-12-20 |
+| Lane's own load on each pad | at most 140 fF | 128.8 fF at typ | return_loss deck at typ, `signoff sim` run of 2026-12-20 |
 | Channel loss at 5 GHz | 14 dB within 0.3 dB | 14.00 dB | channel tests (ngspice AC of the generated ladder) |
+
+All figures are schematic. CI runs every bench at every corner and prints the verdict with
+its figures; the table above is from the runs it names, not from CI.
+
+![far-end eye at typical, lane bench run of 2026-12-20](doc/eye_typ.png)
 
 Everything not met, and every part not built yet, stands in `signoff/pending` with its
 reason; CI prints that list. A short run proves no low error rate.
@@ -48,7 +56,7 @@ tools, the IHP SG13G2 kit under `$PDK_ROOT`, ngspice 45 with its shared library,
 Icarus Verilog and Python 3.11):
 
 ```
-make lane    # the whole transistor lane at typical; writes doc/eye_typ.png once it carries data
+make lane    # calibrates and runs the whole transistor lane at typical; writes doc/eye_typ.png
 make test    # the unit tests, then signoff run on each configuration in signoff/
 ```
 
