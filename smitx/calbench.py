@@ -48,6 +48,10 @@ BALANCE_LIMIT = 6
 PROBES = {"peakp": "xdriver.peakp", "peakn": "xdriver.peakn", "cm": "xdriver.vcm", "cmpp": "xdriver.cmpp",
           "cmpn": "xdriver.cmpn", "thrpk": "xdriver.thrpk", "thrcm": "xdriver.thrcm"}
 REPEAT_TOLERANCE = 50e-6
+# An ngspice process of the cal bench has aborted with "free(): invalid size" at the start of a
+# transient, once in a sample whose twin in another run went through (CI run of 2026-12-20). The
+# sample then goes on in a new process, parsed from the same deck and seed; this many times at most.
+RESTARTS = 3
 # collector currents of the main pair, as saved and as written in the raw file
 PAIR_DEVICES = {"plus": "@q.xdriver.xout.xqmainp.qnpn13g2[ic]", "minus": "@q.xdriver.xout.xqmainn.qnpn13g2[ic]"}
 PAIR = {side: f"i({name})" for side, name in PAIR_DEVICES.items()}
@@ -61,6 +65,10 @@ ERROR = re.compile(r"^\s*((error|fatal)\b(?!\s*=)|error:)|simulation\(s\) aborte
                    r"unable to open|could not find|unknown subckt|singular matrix|"
                    r"operating point could not be simulated|gmin stepping failed|source stepping failed|"
                    r"^too (few|many) parameters for subcircuit|can't find device|no such vector", re.I)
+
+
+class SessionEnded(spice.SimulationError):
+    """The ngspice process ended or closed its input while it ran a batch."""
 
 
 class Session:
@@ -77,6 +85,7 @@ class Session:
         self.log = self.folder / f"{name}.log"
         (self.folder / f"{name}.sp").write_text(deck)
         self.batches = 0
+        self.final_cpu = 0.0
         self.process = None
         self.logfile = self.log.open("w")
         command = ["ngspice", "-p"]
@@ -93,7 +102,7 @@ class Session:
     def command(self, lines):
         """Runs commands and returns what they printed; any error raises."""
         if self.process is None or self.process.poll() is not None:
-            raise spice.SimulationError(f"the ngspice session has ended (log {self.log})")
+            raise SessionEnded(f"the ngspice session has ended (log {self.log})")
         self.batches += 1
         marker = f"@@calbench {self.batches}"
         label = next((line for line in lines if not line.startswith("alter")), lines[0])[:80]
@@ -103,13 +112,14 @@ class Session:
             self.process.stdin.write(text.encode())
             self.process.stdin.flush()
         except BrokenPipeError as exc:
-            self.fail(f"ngspice closed its input (log {self.log})", exc)
+            self.fail(f"ngspice closed its input (log {self.log})", exc, SessionEnded)
         out = []
         while True:
             line = self._line(deadline, label)
             if line is None:
+                self.final_cpu = self._process_cpu()
                 code = self.process.wait()
-                self.fail(f"ngspice stopped with exit {code} during {label!r} (log {self.log})")
+                self.fail(f"ngspice stopped with exit {code} during {label!r} (log {self.log})", kind=SessionEnded)
             self.logfile.write(line + "\n")
             if line.strip() == marker:
                 break
@@ -139,19 +149,26 @@ class Session:
         """User and system CPU seconds of the ngspice process so far."""
         if self.process is None:
             raise spice.SimulationError("no ngspice session")
+        return self._process_cpu()
+
+    def _process_cpu(self):
         try:
             fields = pathlib.Path(f"/proc/{self.process.pid}/stat").read_text().rsplit(")", 1)[1].split()
         except (OSError, IndexError) as exc:
             raise spice.SimulationError(f"the CPU time of ngspice can't be read: {exc}") from exc
         return (int(fields[11]) + int(fields[12])) / os.sysconf("SC_CLK_TCK")
 
-    def fail(self, message, cause=None):
+    def fail(self, message, cause=None, kind=spice.SimulationError):
         self.close(kill=True)
-        raise spice.SimulationError(message) from cause
+        raise kind(message) from cause
 
     def close(self, kill=False):
         if self.process is None:
             return
+        try:
+            self.final_cpu = self._process_cpu()
+        except spice.SimulationError:
+            pass  # reaped already, after its last reading
         process, self.process = self.process, None
         if process.poll() is None:
             if kill:
@@ -289,7 +306,12 @@ class CalibrationBench:
         self.corner = corner
         self.vdd, self.vddl = bench.conditions(corner)
         self.folder = pathlib.Path(folder)
-        self.session = Session(self.folder, deck(corner, netlist_text))
+        self.deck = deck(corner, netlist_text)
+        self.session = Session(self.folder, self.deck)
+        self.restarts = 0
+        self.dead_cpu = 0.0
+        self.dead_totals = (0.0, 0.0)
+        self.applied_offset = 0.0
         (self.folder / "decisions.txt").write_text("# select swap modulation sink decision earlier cpu_s "
                                                    "operating_point_s transient_s " + " ".join(PROBES) + "\n")
         self.levels = {name: 0.0 for name in code_levels(0, 0, 0, 0, self.vddl)}
@@ -300,6 +322,40 @@ class CalibrationBench:
         self.results = {}
         self.runs = 0
         self.cpu = {"parse": self.session.cpu_seconds(), "balance": 0.0, "swing": 0.0, "common": 0.0, "measure": 0.0}
+
+    def cpu_seconds(self):
+        """CPU seconds of the sample's ngspice processes, up to the last reading of any that ended."""
+        return self.dead_cpu + self.session.cpu_seconds()
+
+    def batch(self, build):
+        """Runs the commands that build() returns from the session's state. Where the process ends
+        in the batch, a new one is parsed from the same deck, its state is reset to the deck's, and
+        the batch is built and run again, at most RESTARTS times a sample."""
+        while True:
+            commands = build()
+            try:
+                return self.session.command(commands)
+            except SessionEnded as exc:
+                if self.restarts >= RESTARTS:
+                    raise spice.SimulationError(f"{exc}; {self.restarts} restarts already") from exc
+                self.restart()
+
+    def restart(self):
+        self.restarts += 1
+        self.dead_cpu += self.session.final_cpu
+        self.dead_totals = tuple(dead + last for dead, last in zip(self.dead_totals, self.totals))
+        self.totals = (0.0, 0.0)
+        self.session.close(kill=True)
+        self.session = Session(self.folder, self.deck, name=f"cal.restart{self.restarts}")
+        self.levels = {name: 0.0 for name in self.levels}
+        self.kind = "common"
+        self.applied_offset = 0.0
+
+    def offset_changes(self):
+        if self.offset == self.applied_offset:
+            return []
+        self.applied_offset = self.offset
+        return [f"alter vbalance dc={self.offset:.6f}"]
 
     def close(self):
         self.session.close()
@@ -320,46 +376,46 @@ class CalibrationBench:
         secant search on an offset at the plus side, one operating point a step, finds the
         level where both collectors carry the same current within BALANCE_TOLERANCE of their
         sum, and every run of the sample holds the data there."""
-        changes = self.code_changes((0, 0, modulation, sink))
-        before = self.session.cpu_seconds()
+        before = self.cpu_seconds()
         points = []
-        offset = 0.0
+        self.offset = 0.0
         for _ in range(BALANCE_LIMIT):
-            self.session.command(changes + [f"alter vbalance dc={offset:.6f}", "op", "write balance.raw",
-                                            "destroy all"])
-            changes = []
+            self.batch(lambda: self.code_changes((0, 0, modulation, sink)) + self.offset_changes()
+                       + ["op", "write balance.raw", "destroy all"])
             found = raw.read(self.folder / "balance.raw")
             (self.folder / "balance.raw").unlink()
             missing = [vector for vector in PAIR.values() if vector not in found]
             if missing:
                 raise spice.SimulationError(f"the balance operating point wrote no {', '.join(missing)}")
             plus, minus = float(found[PAIR["plus"]][0]), float(found[PAIR["minus"]][0])
-            points.append((offset, plus - minus))
+            points.append((self.offset, plus - minus))
             if abs(plus - minus) <= BALANCE_TOLERANCE * (plus + minus):
                 break
-            offset = next_offset(points)
+            self.offset = next_offset(points)
         else:
             raise spice.SimulationError(f"the main pair did not balance in {BALANCE_LIMIT} operating points: "
                                         + ", ".join(f"{x * 1e3:.2f} mV {d * 1e6:.0f} uA" for x, d in points))
-        self.offset = offset
-        self.cpu["balance"] += self.session.cpu_seconds() - before
+        self.cpu["balance"] += self.cpu_seconds() - before
         self.totals = self.analysis_seconds()
-        return offset
+        return self.offset
 
     def transient(self, key, kind):
         """Alters the codes and, where the kind changes, the waveforms, then runs from a new operating point."""
-        changes = self.code_changes(key)
         waves, samples, stop = schedule(kind, self.vdd, self.vddl)
-        if kind != self.kind:
-            changes += [f"alter @v{source}[pwl] = [ {pwl(points)} ]" for source, points in waves.items()]
+
+        def build():
+            changes = self.code_changes(key) + self.offset_changes()
+            if kind != self.kind:
+                changes += [f"alter @v{source}[pwl] = [ {pwl(points)} ]" for source, points in waves.items()]
+                self.kind = kind
+            return changes + [f"tran {TIME_STEP:.3g} {stop:.6g} 0 {MAX_STEP:.3g}", f"write {name}", "destroy all"]
+
         self.runs += 1
         name = f"run{self.runs:03d}.raw"
-        before = self.session.cpu_seconds()
-        self.session.command(changes + [f"tran {TIME_STEP:.3g} {stop:.6g} 0 {MAX_STEP:.3g}", f"write {name}",
-                                        "destroy all"])
-        self.spent = self.session.cpu_seconds() - before
+        before = self.cpu_seconds()
+        self.batch(build)
+        self.spent = self.cpu_seconds() - before
         self.cpu[kind] += self.spent
-        self.kind = kind
         totals = self.analysis_seconds()
         self.split = tuple(now - last for now, last in zip(totals, self.totals))
         self.totals = totals
@@ -410,7 +466,7 @@ class CalibrationBench:
 
     def analysis_seconds(self):
         """ngspice's own count so far of the sample's operating points and transients, in seconds."""
-        text = self.session.command(["rusage all"])
+        text = self.batch(lambda: ["rusage all"])
         found = {}
         for name in ("Total analysis time (seconds)", "Transient analysis time"):
             match = re.search(re.escape(name) + r"\s*=\s*([0-9.eE+-]+)", text)
@@ -496,8 +552,8 @@ def calibrate_corner(corner, folder, netlist_text):
             raise spice.SimulationError("the calibration asked for no decision")
         repeat_delta = cal.repeat(result.order[0][0])
         swing, cm_error = cal.measure_codes(result.modulation, result.sink)
-        operating_point, transient = cal.analysis_seconds()
-        cpu = cal.session.cpu_seconds()
+        operating_point, transient = (dead + live for dead, live in zip(cal.dead_totals, cal.analysis_seconds()))
+        cpu = cal.cpu_seconds()
     finally:
         cal.close()
     unsettled = sum(1 for entry in cal.results.values() if entry["decision"] != entry["earlier"])
@@ -513,6 +569,7 @@ def calibrate_corner(corner, folder, netlist_text):
         "repeat_delta_uv": repeat_delta * 1e6,
         "data_offset_mv": offset * 1e3,
         "crossing_split_ua": cal.imbalance * 1e6,
+        "ngspice_restarts": cal.restarts,
         "cpu_s": cpu,
         "cpu_parse_s": cal.cpu["parse"],
         "cpu_balance_s": cal.cpu["balance"],

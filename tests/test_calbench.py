@@ -210,3 +210,63 @@ def test_secant_balance_refuses_a_falling_difference():
         calbench.next_offset([(0.005, 1e-3), (0.005, 2e-3)])
     with pytest.raises(measure.MeasureError):
         calbench.next_offset([])
+
+
+class EndingSession:
+    """A stand-in for the ngspice session whose process ends in the first batches that run a transient."""
+
+    sessions = []
+    endings = 0
+
+    def __init__(self, folder, deck, name="cal"):
+        self.name = name
+        self.batches = []
+        self.final_cpu = 2.0
+        EndingSession.sessions.append(self)
+
+    def cpu_seconds(self):
+        return 1.0
+
+    def command(self, lines):
+        self.batches.append(list(lines))
+        if EndingSession.endings and any(line.startswith("tran") for line in lines):
+            EndingSession.endings -= 1
+            raise calbench.SessionEnded("ngspice stopped with exit -6")
+        return ""
+
+    def close(self, kill=False):
+        pass
+
+
+def ending_bench(tmp_path, monkeypatch, endings):
+    monkeypatch.setattr(calbench, "Session", EndingSession)
+    EndingSession.sessions = []
+    EndingSession.endings = endings
+    return calbench.CalibrationBench("typ", tmp_path, "* no cells\n")
+
+
+def transient_batch(cal):
+    return lambda: cal.code_changes((0, 0, 5, 3)) + cal.offset_changes() + ["tran 1p 1n", "destroy all"]
+
+
+def test_an_ended_session_is_restarted_with_the_whole_state(tmp_path, monkeypatch):
+    cal = ending_bench(tmp_path, monkeypatch, endings=1)
+    cal.offset = 0.01
+    cal.kind = "swing"
+    cal.batch(transient_batch(cal))
+    assert len(EndingSession.sessions) == 2 and cal.restarts == 1
+    again = EndingSession.sessions[1].batches[-1]
+    # modulation 5 and sink 3 set again from the deck's zeros, and the balance offset too
+    assert "alter vmod0 dc=1.2000" in again and "alter vmod2 dc=1.2000" in again
+    assert "alter vsink0 dc=1.2000" in again and "alter vsink1 dc=1.2000" in again
+    assert not any(line.startswith("alter vmod1") for line in again)
+    assert "alter vbalance dc=0.010000" in again
+    assert cal.kind == "common"
+    assert cal.cpu_seconds() == pytest.approx(2.0 + 1.0)
+
+
+def test_restarts_are_limited(tmp_path, monkeypatch):
+    cal = ending_bench(tmp_path, monkeypatch, endings=calbench.RESTARTS + 1)
+    with pytest.raises(spice.SimulationError, match="restarts already"):
+        cal.batch(transient_batch(cal))
+    assert cal.restarts == calbench.RESTARTS

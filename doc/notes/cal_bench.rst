@@ -320,3 +320,13 @@ balance's first operating point stopped at the slow, hot and cold corners with d
 stepping failed and singular matrices (at the output stage's degeneration and helper nodes, the
 modulation DAC and the reference), and at the fast corner the fourth decision stopped the same
 way. The default solver is kept.
+
+ngspice aborted within a sample. In the CI run of 2026-12-20 the lane bench's calibration at
+typ stopped at its 29th decision: the ngspice process aborted with "free(): invalid size" at the
+start of a common-mode transient, after 28 decisions equal to those of the cal bench's own
+sample at typ in the same run, which went through all 41. The cause inside ngspice was not
+found; the shared-library session had failed the same way before. A sample whose process ends
+in a batch now goes on in a new process, parsed from the same deck and seed: the codes, the
+waveforms of the kind of run and the balance offset are set again and the batch runs again,
+at most three times a sample. The bench prints ngspice_restarts, and its CPU count keeps the
+ended process's last reading.
