@@ -191,16 +191,16 @@ with the codes that the calibration module picked; the limits are 760 to 840 mVp
      -
      -
    * - fast
-     - no figure: a decision takes about 170 CPU s, so a sample runs about 110 CPU minutes,
-       past the bench's limit in CI
+     - no figure: the eighth decision had no operating point (CI run of 2026-12-20); a decision
+       takes 160 to 190 CPU s
      -
      -
      -
      -
 
-With the kit's mismatch the ten samples at typical run in CI only. Before the rework of the
-bias chain they trained 611 to 1151 mVppd (CI run of 2026-12-20), and after it seed 3 stopped
-at its fourth decision on an operating point that ngspice did not find (note on the cal bench).
+With the kit's mismatch (ten samples at typical, CI run of 2026-12-20), samples 7 and 9
+trained 774.7 and 789.9 mVppd with common-mode errors of +16.0 and +8.4 mV, and the other
+eight stopped after 0 to 12 decisions on an operating point that ngspice did not find.
 
 Device voltages in DC (devices bench at typ, run of 2026-12-20, 99 CPU s): the worst Vce of a
 bias-fed npn13G2 1.49 V (limit 1.6 V), of a signal npn13G2 1.70 V (limit 2.0 V), the largest
@@ -208,9 +208,9 @@ collector current per emitter 2.22 mA (limit 3 mA) and the largest voltage acros
 device 1.20 V (limit 1.32 V), over the driver level at both ends of the calibration range with
 data one and zero, in burst idle, and every block's unit bench.
 
-Output stage with pads (return_loss deck at typ, run of 2026-12-20): sdd22 at most -14.37 dB
-and the lane's own load on each pad 128.8 fF; the output stage note gives -11.5 dB and 130 fF
-at the slow corner.
+Output stage with pads (return_loss deck, CI run of 2026-12-20): sdd22 at most -14.37 dB at
+typical and -11.49 dB at the worst corner (slow); the lane's own load on each pad 128.8 fF at
+typical and 135.2 fF at the worst corner (cold).
 
 Channel: 14.00 dB of loss at 5 GHz (channel tests, ngspice AC run of the generated ladder).
 
@@ -225,7 +225,7 @@ Limitations
 
 * The energy is 26.14 pJ/bit at typical, over the limit of 25.
 * The driver level's operating point needs dynamic gmin stepping at every code, and at the
-  slow and cold corners some decisions of the calibration find none, so those corners have
+  slow, fast and cold corners some decisions of the calibration find none, so those corners have
   no calibration and no lane run. A calibration sample costs about 25 CPU minutes at typical
   against the plan's 3, and the lane 5.45 CPU s a bit against 2.
 * The first calibration module searches the swing and then the common mode; it does not yet

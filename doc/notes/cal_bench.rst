@@ -310,7 +310,8 @@ decision taking about 75 s; at slow the ten decisions of the first swing search 
 of the swapped one ran (about 65 s each), and the next, at codes 768 and 320, had no operating
 point after dynamic gmin, true gmin and source stepping, the transient fallback naming the gain
 pair of the pre tap's predriver; at fast a decision took 160 to 190 CPU
-s, about 110 CPU minutes for a sample; and at cold the first decision took 438 CPU s (180 s of
+s, and in the CI run of the same day the eighth decision had no operating point, in the cal bench
+and in the lane bench's calibration alike; and at cold the first decision took 438 CPU s (180 s of
 it the operating point) before the run was stopped.
 
 KLU solver. With ``.options klu`` an operating point of the driver level at typical took 10.8 s

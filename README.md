@@ -32,13 +32,14 @@ and names the run that made it. The limits are the specification's.
 | Far-end baseline before the first compared bit | within 2 mV | -0.01 mV | lane bench at typ, run of 2026-12-20 |
 | Calibrated swing and common-mode error, typical | 760 to 840 mVppd, within 25 mV | 793.7 mVppd, -0.68 mV (codes 680, 335) | the lane bench's own calibration at typ, run of 2026-12-20 |
 | Calibrated swing and common-mode error, hot | 760 to 840 mVppd, within 25 mV | 791.0 mVppd, +2.57 mV (codes 636, 268) | cal bench at hot, run of 2026-12-20 |
-| Calibration at slow and cold | a figure | none: a decision's operating point is not found (unmet) | cal bench at slow and cold, runs of 2026-12-20 |
+| Calibration at slow, fast and cold | a figure | none: a decision's operating point is not found (unmet) | cal bench at each corner, CI run of 2026-12-20 |
 | Worst Vce of a bias-fed npn13G2, typical | at most 1.6 V | 1.49 V | devices bench at typ, run of 2026-12-20 |
 | Worst Vce of a signal npn13G2, typical | at most 2.0 V | 1.70 V | devices bench at typ, run of 2026-12-20 |
 | Worst collector current per emitter, typical | at most 3 mA | 2.22 mA | devices bench at typ, run of 2026-12-20 |
 | Worst sg13_lv terminal voltage in DC, typical | at most 1.32 V | 1.20 V | devices bench at typ, run of 2026-12-20 |
-| Return loss, output stage with pads | at most -10 dB | -14.37 dB at typ | return_loss deck at typ, `signoff sim` run of 2026-12-20 |
-| Lane's own load on each pad | at most 140 fF | 128.8 fF at typ | return_loss deck at typ, `signoff sim` run of 2026-12-20 |
+| Return loss, output stage with pads | at most -10 dB | -14.37 dB at typ; worst -11.49 dB (slow) over the five corners | return_loss deck, `signoff sim` at typ and CI run of 2026-12-20 |
+| Lane's own load on each pad | at most 140 fF | 128.8 fF at typ; worst 135.2 fF (cold) | return_loss deck, `signoff sim` at typ and CI run of 2026-12-20 |
+| Calibrated swing and common mode with mismatch, ten samples at typical | 760 to 840 mVppd, within 25 mV | 774.7 and 789.9 mVppd, +16.0 and +8.4 mV in two samples; the other eight stopped on an operating point (unmet) | cal bench, CI run of 2026-12-20 |
 | Channel loss at 5 GHz | 14 dB within 0.3 dB | 14.00 dB | channel tests (ngspice AC of the generated ladder) |
 
 All figures are schematic. CI runs every bench at every corner and prints the verdict with
