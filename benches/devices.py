@@ -53,9 +53,6 @@ class Run:
         self.seconds = 0.0
 
 
-termination = bench.termination
-
-
 def code_settings(corner):
     """The two ends of what calibration can pick at the corner, as (label, modulation, sink) codes.
 

@@ -131,12 +131,6 @@ def test_a_constant_source_is_a_supply_and_a_waveform_a_source():
 
 # codes and states
 
-def test_termination_follows_sheet_and_temperature():
-    assert devices_bench.termination("typ") == pytest.approx(46.0)
-    assert devices_bench.termination("slow") == pytest.approx(65.2, abs=0.2)
-    assert devices_bench.termination("fast") == pytest.approx(31.4, abs=0.2)
-
-
 def test_codes_bracket_the_plan_tail_and_sink():
     # typical: 16.70 mA tail and 2.52 mA sink, 5% on the swing and 25 mV on the common mode
     assert devices_bench.code_settings("typ") == [("high tail", 748, 200), ("low tail", 677, 446)]

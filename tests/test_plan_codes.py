@@ -17,6 +17,12 @@ def test_codes_follow_the_termination():
     assert bench.termination("slow") == pytest.approx(65.1, abs=0.2)
 
 
+def test_termination_follows_sheet_and_temperature():
+    assert bench.termination("typ") == pytest.approx(46.0)
+    assert bench.termination("slow") == pytest.approx(65.2, abs=0.2)
+    assert bench.termination("fast") == pytest.approx(31.4, abs=0.2)
+
+
 def test_codes_are_clamped_to_the_dac():
     assert bench.code(-1e-3, bench.SINK_STEP) == 0
     assert bench.code(1.0, bench.MOD_STEP) == 1023
