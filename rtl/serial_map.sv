@@ -8,4 +8,8 @@ package serial_map;
      3, 11, 19, 27,  7, 15, 23, 31
   };
 
+  function automatic int unsigned ser_bit(input logic [4:0] position);
+    return SER_BIT[position];
+  endfunction
+
 endpackage

@@ -7,7 +7,7 @@ import subprocess
 
 from .spice import ROOT, SimulationError
 
-SOURCES = [ROOT / "tb" / "cal_replay.sv", ROOT / "rtl" / "calibration.sv"]
+SOURCES = [ROOT / "tb" / "cal_replay.sv", ROOT / "rtl" / "calibration.sv", ROOT / "rtl" / "follow.sv"]
 SELECT_PEAK = 0
 SELECT_COMMON = 2
 MAX_TRIALS = 80

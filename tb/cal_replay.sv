@@ -27,17 +27,17 @@ module cal_replay;
   integer record_decision [MAX_RECORDS];
   int unsigned records;
   int unsigned trials;
-  int unsigned ends;
 
-  calibration dut (.*);
+  logic [2:0] ends;
+
+  calibration dut (
+    .clk, .rst_n, .start, .start_common(1'b0), .modulation_initial(10'd0), .decision, .decision_valid,
+    .sink_initial, .select, .swap, .modulation, .sink,
+    .trial_valid, .done, .failed, .ends, .swing_first(), .swing_second(), .common_first(),
+    .common_second(), .remainder()
+  );
 
   always #3.2 clk = ~clk;
-
-  // a search ends where the module checks its result against the DAC ends
-  initial ends = 0;
-  always @(posedge clk)
-    if (rst_n && (dut.state == dut.SWING || dut.state == dut.COMMON) && !dut.trial_valid && dut.at_end)
-      ends++;
 
   function automatic int find(input integer s, w, m, k);
     for (int unsigned i = 0; i < records; i++)

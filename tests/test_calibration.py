@@ -17,44 +17,62 @@ def plant(swing_crossing, common_crossing, offset):
     return decide
 
 
+def followed(trained, sink):
+    """The modulation code after the sink search: 4/9 of a code a sink code from the seed."""
+    seed = min(max(9 * trained // 4 - 1280, 0), 1023)
+    return min(max(trained + (4 * (sink - seed)) // 9, 0), 1023)
+
+
 def test_swapped_pair_cancels_the_offset(tmp_path):
     result = calibrate.search(plant(700, 300, 9), tmp_path, 320)
-    assert (result.modulation, result.sink, result.failed, result.ends) == (700, 300, False, 0)
+    assert (result.modulation, result.sink, result.failed, result.ends) == (702, 300, False, 0)
     assert len(result.order) == 40
 
 
 @pytest.mark.parametrize("offset", [0, 4, -13])
 def test_codes_do_not_depend_on_the_offset(tmp_path, offset):
-    result = calibrate.search(plant(451, 612, offset), tmp_path, 100)
-    assert (result.modulation, result.sink, result.failed) == (451, 612, False)
+    result = calibrate.search(plant(651, 612, offset), tmp_path, 100)
+    assert (result.modulation, result.sink, result.failed) == (followed(651, 612), 612, False)
+
+
+def test_modulation_follows_the_sink_below_and_above_the_seed():
+    # seed 295 for a trained 700: 5 codes above it give 20/9, 30 below give -120/9
+    assert followed(700, 300) == 702
+    assert followed(700, 265) == 686
+    assert followed(600, 0) == 568
+    assert followed(200, 10) == 204
 
 
 def test_first_search_holds_the_initial_sink(tmp_path):
     order = calibrate.search(plant(700, 300, 0), tmp_path, 123).order
     swing = [key for key, _ in order if key[0] == 0]
-    assert swing and all(key[3] == 123 for key in swing)
+    assert len(swing) == 20 and all(key[3] == 123 for key in swing)
     common = [key for key, _ in order if key[0] == 2]
-    assert common and all(key[2] == 700 for key in common)
+    assert len(common) == 20
+    assert all(key[2] == followed(700, key[3]) for key in common)
+    assert {key[2] for key in common} != {700}
 
 
 def test_swing_that_never_crosses_fails(tmp_path):
     result = calibrate.search(plant(2000, 300, 0), tmp_path, 320)
     assert result.failed
     assert result.ends == 2
-    assert result.modulation == 1023
+    assert (result.modulation, result.sink) == (1023, 320)
+    assert all(key[0] == 0 for key, _ in result.order)
 
 
 def test_common_mode_below_the_range_fails(tmp_path):
     result = calibrate.search(plant(700, -40, 3), tmp_path, 320)
     assert result.failed
     assert result.ends == 2
-    assert (result.modulation, result.sink) == (700, 0)
+    assert (result.modulation, result.sink) == (followed(700, 0), 0)
 
 
 def test_stuck_comparator_fails(tmp_path):
     result = calibrate.search(lambda *key: 1, tmp_path, 320)
     assert result.failed
-    assert result.ends == 4
+    assert result.ends == 2
+    assert len(result.order) == 20
 
 
 def test_bad_decision_is_refused(tmp_path):
