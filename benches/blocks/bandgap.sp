@@ -1,7 +1,7 @@
 bandgap unit bench
 
 * supply, 1 us ramp from zero, then held at the corner level and stepped to both ends of the range
-vvdd vdd 0 pwl(0 0 1u {vdd} 6u {vdd} 6.2u 2.375 10u 2.375 10.2u 2.625 14u 2.625)
+vvdd vdd 0 dc {vdd} pwl(0 0 1u {vdd} 6u {vdd} 6.2u 2.375 10u 2.375 10.2u 2.625 14u 2.625)
 vblock vdd vddblock 0
 
 xdut vbg vddblock 0 bandgap
@@ -16,6 +16,13 @@ rfollower follower 0 10k
 cload vbg 0 200f
 
 .control
+
+* operating point at the corner's supply, which must be the running state
+op
+let op_vbg_mv = v(vbg)*1e3
+let op_supply_ua = i(vblock)*1e6
+print op_vbg_mv op_supply_ua
+
 tran 1n 14u 0 2n
 
 * settled levels

@@ -29,3 +29,47 @@ of 20 to 200 uA into or out of vbg. The larger start-up devices load the
 mirror gate and vbg, so the zero resistor of the Miller network went from 15.6
 to 23.3 kohm, which holds the phase margin between 57 and 70 degrees with the
 200 fF load.
+
+Unit bench results
+==================
+
+The unit bench first finds the operating point at the corner's supply, which must be the
+running state since the start-up leaves no other, and then ramps the supply from zero over
+1 us. Every corner finds that point with the kit's default options.
+
+.. list-table:: Unit bench at each corner
+   :header-rows: 1
+
+   * - Figure
+     - typ
+     - slow
+     - fast
+     - cold
+     - hot
+   * - vbg in the operating point (mV)
+     - 1200.7
+     - 1209.1
+     - 1196.1
+     - 1206.1
+     - 1192.2
+   * - vbg within 1% after the ramp (ns)
+     - 8.6
+     - 12.4
+     - 5.6
+     - 10.5
+     - 7.0
+   * - vbg within 0.1% after the ramp (ns)
+     - 17.2
+     - 24.9
+     - 21.4
+     - 21.1
+     - 23.2
+   * - supply current (uA)
+     - 61
+     - 66
+     - 60
+     - 43
+     - 88
+
+In the driver level's power-up, with the supplies ramped over 100 ns, vbg lies within 1% of its
+operating point well before the reference current arrives at every corner.

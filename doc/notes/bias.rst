@@ -55,3 +55,42 @@ With the copy cascode on the drop node, the copy drain moved from 0.46 V at the 
 to 0.87 V at the hot corner while the reference drain stayed near 0.55 V. The DAC
 references then spread from -11 % to +9 %. With the cascode gate on the iref pin the
 spread is -9 % to +5 %.
+
+Results
+-------
+
+Each corner's unit bench finds its operating point with the kit's default options. Settling is
+the last entry into 1% of the operating point after the reference edge, and overshoot is the
+largest excursion beyond it before 24 ns.
+
+.. list-table:: Unit bench at each corner
+   :header-rows: 1
+
+   * - Figure
+     - typ
+     - slow
+     - fast
+     - cold
+     - hot
+   * - tail, idacm and idacb settled (ns)
+     - 6.41
+     - 7.85
+     - 5.46
+     - 5.68
+     - 7.35
+   * - largest overshoot (%)
+     - 0.17
+     - 0.11
+     - 0.23
+     - 0.24
+     - 0.12
+   * - supply current (uA)
+     - 516
+     - 502
+     - 528
+     - 507
+     - 528
+
+The largest overshoot is always on a DAC reference output (idacm or idacb), and the tail line
+overshoots by 0.05% at most. In the driver level's power-up (see the start bench) no node of
+the block overshoots by more than 0.1%.

@@ -84,3 +84,40 @@ would match better but settle more slowly after power-up.
 
 At the slow corner the bias DAC's step from 512 to 511 settles to 0.5 LSB in 5.03 ns, just
 over its 5 ns limit; every other step and corner is under 5 ns.
+
+Results
+-------
+
+Each corner's unit bench finds its operating point with the kit's default options, with
+ngspice's default dynamic gmin stepping at every corner.
+
+.. list-table:: Unit bench at each corner
+   :header-rows: 1
+
+   * - Figure
+     - typ
+     - slow
+     - fast
+     - cold
+     - hot
+   * - power-up at code 512, both DACs within 1% (ns)
+     - 9.56
+     - 13.15
+     - 7.56
+     - 8.99
+     - 10.49
+   * - code step 512 to 511 and back, within 0.5 LSB (ns)
+     - 2.25
+     - 5.03
+     - 1.93
+     - 2.95
+     - 2.68
+   * - worst carry DNL, bias DAC (LSB)
+     - -0.014
+     - -0.012
+     - -0.017
+     - -0.025
+     - -0.012
+
+Both DACs are monotonic at every corner without mismatch. In the driver level's power-up the
+gate and cascode lines settle within 1% in 13 ns or less at every corner (see the start bench).
