@@ -37,12 +37,12 @@ xrlbh lh lt gnd rppd w=0.5u l=30u $ 15.7 kohm, small against the 0.5 mA tail
 
 * output buffer
 * the latches swing only 0.2 V for the same vce reason, and this pair restores 0.3 V
-xrop vdd qp gnd rppd w=4u l=3.2u $ 226 ohm, 0.3 V at 1.3 mA
-xron vdd qn gnd rppd w=4u l=3.2u $ 226 ohm, 0.3 V at 1.3 mA
+xrop vdd qp gnd rppd w=3u l=3.2u $ 300 ohm, 0.3 V at 1.0 mA
+xron vdd qn gnd rppd w=3u l=3.2u $ 300 ohm, 0.3 V at 1.0 mA
 xqop qn sp oe gnd npn13G2 Nx=1 $ smallest device, least output capacitance
 xqon qp sn oe gnd npn13G2 Nx=1 $ smallest device, least output capacitance
-xrod oe od gnd rppd w=2u l=4.2u $ drops 0.75 V so the sink stays below 1.2 V when hot
-xmot od bias gnd gnd sg13_lv_nmos w=4u l=0.5u m=13 as=1.36p ad=1.36p ps=8.68u pd=8.68u $ 1.3 mA
+xrod oe od gnd rppd w=2u l=5.5u $ drops 0.75 V so the sink stays below 1.2 V when hot
+xmot od bias gnd gnd sg13_lv_nmos w=4u l=0.5u m=10 as=1.36p ad=1.36p ps=8.68u pd=8.68u $ 1.0 mA
 
 * wire estimates
 cckpf ckpf gnd 5f

@@ -1,10 +1,10 @@
 .subckt cml_mux2 ap an bp bn ckp ckn outp outn bias vdd gnd
 
 * clock followers
-xqfp vdd ckp ckfp gnd npn13G2 Nx=1 $ about 0.4 mA into six clock pairs
-xqfn vdd ckn ckfn gnd npn13G2 Nx=1 $ about 0.4 mA into six clock pairs
-xrfp ckfp gnd gnd rppd w=1u l=15u $ 3.9 kohm pull-down
-xrfn ckfn gnd gnd rppd w=1u l=15u $ 3.9 kohm pull-down
+xqfp vdd ckp ckfp gnd npn13G2 Nx=1 $ about 0.2 mA into six clock pairs
+xqfn vdd ckn ckfn gnd npn13G2 Nx=1 $ about 0.2 mA into six clock pairs
+xrfp ckfp gnd gnd rppd w=1u l=30u $ 7.9 kohm pull-down
+xrfn ckfn gnd gnd rppd w=1u l=30u $ 7.9 kohm pull-down
 cfp ckfp gnd 10f $ estimate, clock route to six pairs
 cfn ckfn gnd 10f $ estimate, clock route to six pairs
 

@@ -1,8 +1,8 @@
 .subckt cml_mux4 d0p d0n d1p d1n d2p d2n d3p d3n ckip ckin ckqp ckqn outp outn bias vdd gnd
 
 * output loads
-xrloadp vdd outp gnd rppd w=3u l=1.464u $ 150 ohm, 0.3 V at 2.1 mA
-xrloadn vdd outn gnd rppd w=3u l=1.464u $ 150 ohm, 0.3 V at 2.1 mA
+xrloadp vdd outp gnd rppd w=2.25u l=1.464u $ 200 ohm, 0.3 V at 1.5 mA
+xrloadn vdd outn gnd rppd w=2.25u l=1.464u $ 200 ohm, 0.3 V at 1.5 mA
 
 * data pairs
 xqd0p outn d0p emitter0 gnd npn13G2 Nx=1 $ smallest device, least load on the outputs
@@ -15,16 +15,16 @@ xqd3p outn d3p emitter3 gnd npn13G2 Nx=1 $ smallest device, least load on the ou
 xqd3n outp d3n emitter3 gnd npn13G2 Nx=1 $ smallest device, least load on the outputs
 
 * slot steering
-xqtail0 emitter0 select0 tail gnd npn13G2 Nx=2 $ two emitters keep the drop in re small at 2.1 mA
-xqtail1 emitter1 select1 tail gnd npn13G2 Nx=2 $ two emitters keep the drop in re small at 2.1 mA
-xqtail2 emitter2 select2 tail gnd npn13G2 Nx=2 $ two emitters keep the drop in re small at 2.1 mA
-xqtail3 emitter3 select3 tail gnd npn13G2 Nx=2 $ two emitters keep the drop in re small at 2.1 mA
+xqtail0 emitter0 select0 tail gnd npn13G2 Nx=2 $ two emitters keep the drop in re small at 1.5 mA
+xqtail1 emitter1 select1 tail gnd npn13G2 Nx=2 $ two emitters keep the drop in re small at 1.5 mA
+xqtail2 emitter2 select2 tail gnd npn13G2 Nx=2 $ two emitters keep the drop in re small at 1.5 mA
+xqtail3 emitter3 select3 tail gnd npn13G2 Nx=2 $ two emitters keep the drop in re small at 1.5 mA
 
 * tail sink
 * an npn mirror sinks the tail instead of 20 unit sinks, whose 32 fF of drain capacitance on the
 * tail node gave a glitch of 12% of the swing at each slot boundary
-xqstail tail tail_base tail_emitter gnd npn13G2 Nx=2 $ 2.1 mA, 6 fF on the tail
-xrtail tail_emitter gnd gnd rppd w=4u l=1.148u $ 92 ohm, 0.19 V leaves 0.35 V on the sink at cold
+xqstail tail tail_base tail_emitter gnd npn13G2 Nx=2 $ 1.5 mA, 6 fF on the tail
+xrtail tail_emitter gnd gnd rppd w=4u l=1.79u $ 134 ohm, 0.2 V leaves 0.34 V on the sink at cold
 
 * tail reference
 xmref reference bias gnd gnd sg13_lv_nmos w=4u l=0.5u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u $ one unit
@@ -32,7 +32,7 @@ xrdrop mirror_gate reference gnd rppd w=1u l=15.206u $ 4 kohm keeps the unit dra
 xmpdiode mirror_gate mirror_gate vdd vdd sg13_hv_pmos w=20u l=1u ng=4 as=5.1p ad=3.4p ps=32.04u pd=21.36u $ 100 uA at 1.2 V gate drive
 xmpmirror tail_base mirror_gate vdd vdd sg13_hv_pmos w=40u l=1u ng=8 as=8.5p ad=6.8p ps=53.4u pd=42.72u $ twice the diode, 200 uA
 xqsref tail_base tail_base reference_emitter gnd npn13G2 Nx=1 $ 200 uA
-xrreference reference_emitter gnd gnd rppd w=1u l=4.566u $ 1.25 kohm, 0.25 V sets about ten times 200 uA in the tail
+xrreference reference_emitter gnd gnd rppd w=1u l=4.566u $ 1.25 kohm, 0.25 V sets about 7.5 times 200 uA in the tail
 
 * select followers
 xqf0 vdd phase0 select0 gnd npn13G2 Nx=1 $ smallest device
@@ -68,8 +68,8 @@ xmsinkq sink_q bias gnd gnd sg13_lv_nmos w=24u l=0.5u ng=6 as=5.44p ad=4.08p ps=
 * the combiner sinks dip at every clock crossing, as the tail does, and these plates pass that dip
 * to the tail emitter, so the tail sink draws the charge that the tail and the newly selected
 * emitter give up at a slot boundary instead of taking it from the loads
-xcinji sink_i tail_emitter cap_cmim w=3.6u l=3.6u $ 20 fF cancels about half the glitch
-xcinjq sink_q tail_emitter cap_cmim w=3.6u l=3.6u $ 20 fF cancels about half the glitch
+xcinji sink_i tail_emitter cap_cmim w=4.7u l=4.7u $ 33 fF cancels about half the glitch
+xcinjq sink_q tail_emitter cap_cmim w=4.7u l=4.7u $ 33 fF cancels about half the glitch
 
 * wire estimates
 cwoutp outp gnd 10f $ estimate, route to the next cell

@@ -27,12 +27,12 @@ xcemitp emitterp gnd cap_cmim w=3.6u l=3.6u $ 20 fF, halves the kick
 xcemitn emittern gnd cap_cmim w=3.6u l=3.6u $ 20 fF, halves the kick
 
 * cascode base
-* the base sits at 0.23 vdd plus 1.5 vbe, which puts the emitters near 1.0 V at every corner,
-* below the lv limit and within 1.7 V of vdd
+* the base sits at 0.27 vdd plus 1.5 vbe, which puts the emitters near 1.05 V at every corner,
+* below the lv limit and within 1.6 V of vdd
 xrtop vdd cascode gnd rhigh w=0.5u l=12.07u $ 36 kohm, about 20 uA
 xqsd1 cascode cascode middle gnd npn13G2 Nx=1 $ smallest device
 xqsd2 middle middle foot gnd npn13G2 Nx=1 $ smallest device
-xrfoot foot gnd gnd rhigh w=0.5u l=3.61u $ 11 kohm, sets the vdd share
+xrfoot foot gnd gnd rhigh w=0.5u l=4.27u $ 13 kohm, sets the vdd share
 xcbase cascode gnd cap_cmim w=7u l=7u $ 75 fF, holds the base through the edges
 
 * loads

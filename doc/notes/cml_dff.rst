@@ -25,3 +25,13 @@ high side of the held state, and the 0.5 mA hold pair could no longer outweigh
 it. The bleeds are now rppd, whose current stays between 50 and 60 uA at the
 typical, slow and hot corners, and the bench now counts a bit as wrong unless q
 still holds it 390 ps after its edge.
+
+Output buffer current
+---------------------
+
+The output buffer ran at 1.3 mA into 226 ohm. Cut to 0.8 mA into 375 ohm, the unit bench at the
+slow corner counted 63 of 117 bits wrong, with a clock-to-q delay of 48 ps against 40 ps at the
+typical corner. The likely limit is the bench's check of half the swing 80 ps after the edge: at
+375 ohm the output route and the three mux4 inputs give a time constant of about 34 ps, which
+leaves little room at 105 C on the wcs card. The buffer now runs at 1.0 mA into 300 ohm. All bits
+are right at the slow corner, with 42 ps clock-to-q, 14 ps setup and 4 ps hold.

@@ -31,3 +31,14 @@ the two latches that feed the selector. Each latch hangs its loads from a small
 shift resistor, 70 mV in the first rank and 95 mV in the last, so that no
 device sees its base more than about 0.2 V above its collector. The smallest
 Vce is now 0.44 V, at the slow and hot corners.
+
+Clock follower current
+----------------------
+
+The two clock followers ran at about 0.4 mA each from 3.9 kohm pull-downs, 0.8 mA of the cell's
+2.64 mA. They now run at about 0.2 mA from 7.9 kohm. The weaker pull-down slows the falling edge
+into the six clock pairs and their route, which is the likely reason that the selector's crossing
+dip grew. The glitch grew from 7.0 to 7.5% at the typical corner and from 7.4% (23 mV) to
+11.4% (35 mV) at the cold corner, its largest over the five corners, which is inside the 15% band.
+The clock-to-q delay grew by 4 ps at the typical corner, the sampling window moved 5 to 6 ps later,
+and its width is 3 to 8 ps over the corners.

@@ -21,3 +21,14 @@ builds up, and a 38 fF plate holds the tail between crossings. The largest volta
 device of the block is now 1.31 V at the fast corner and 1.30 V at the hot corner. The typical
 delay grew from 62 to 74 ps, and the rising and falling delays now differ by 4 ps instead of 8
 ps.
+
+Cascode Vce at the hot corner
+-----------------------------
+
+The devices bench found the off cascode (xqcp) at 1.606 V in DC at the hot corner, against the
+1.6 V limit of a device whose base is fed from a high impedance. With no current its collector
+sits at vdd, 2.625 V, and its emitter one Vbe below a base that tracks only a quarter of vdd. The
+foot resistor of the base divider is now 13 kohm instead of 11 kohm, which lifts the base and the
+emitters by about 28 mV, and the devices bench at the hot corner now gives 1.570 V. In the unit
+bench the cascodes' largest Vce at the typical corner fell from 1.577 to 1.548 V, the delays moved
+by less than 1 ps, and the largest lv voltage stayed at 1.31 V at the fast corner.

@@ -113,9 +113,42 @@ CPU s a bit            5.4        10.9
 The far-end zero crossings of the two runs lie within 1.4 ps of each other (0.7 ps on average),
 and the far-end voltage at the 128 sampling instants within 6 mV.
 
+Lower serialiser and clock tree currents
+----------------------------------------
+
+The tail currents of the clock buffer, the 8:4 stage, the retimers and the 4:1 muxes were cut
+(see the note on the energy of the serialiser and clock tree). The devices and their count did not
+change, and the lane still has 17504 equations. Two lane runs at typ of 2026-12-21 with codes 680
+and 335, pre 1 and post 10, the other blocks as committed on 2026-12-20, and the same 110 bits of
+pre-roll and 128 compared bits gave:
+
+=========================  ====================  ==========  ==========
+Figure                     Before (run above)    First run   Second run
+=========================  ====================  ==========  ==========
+errors of 128 bits         0                     0           0
+eye height                 176.95 mV             164.8 mV    164.9 mV
+eye width                  0.72 UI               0.71 UI     0.71 UI
+energy, pJ/bit             26.29                 23.54       23.54
+accepted time points       4871                  5125        5090
+rejected time points       316                   387         381
+Newton iterations          21980                 22944       22736
+transient, CPU s           1154                  1344        1234
+time an iteration          52 ms                 58.6 ms     54.3 ms
+CPU s a bit                5.4                   6.13        5.65
+=========================  ====================  ==========  ==========
+
+The second run also has the level shifters' cascode base 28 mV higher, which adds no device. The
+CI run of 2026-12-20, with the blocks as committed, gave 164.5 mV and 0.71 UI, so the eye did not
+move. The iterations grew by 3.4 to 4.4%, perhaps from the clock buffer's slower
+edges (53 ps instead of 28 ps), and the time an iteration by 4 to 13% on the same equations. The
+machine was shared with other runs, and with two runs that can't be told apart from the 20% spread
+between runs.
+
 Result
 ------
 
-The lane costs 5.4 CPU s a bit at the typical corner against the plan's 2. The remaining gap is
-in the lane itself: 95 iterations a bit at 52 ms each, set by the devices the lane holds and by
-how often they switch. Neither the step control nor the bench's sources can close it.
+The lane costs 5.4 to 6.1 CPU s a bit at the typical corner against the plan's 2. The remaining
+gap is in the lane itself: about 95 iterations a bit at 52 to 59 ms each, set by the devices the
+lane holds and by how often they switch. Neither the step control, nor the bench's sources, nor
+the tail currents can close it. The serialiser's TSPC muxes, which hold the largest share of the
+devices, were not changed.

@@ -19,3 +19,14 @@ instead, with two inverters after qb on a and four on b. At the typical corner
 a_q still moves at least 74 ps after the a path has closed, and b_q at least
 60 ps after the latch has closed. The hold time is now 20 ps at the typical
 corner, 30 ps at the slow corner and 15 ps at the fast corner.
+
+Overstress in the b latch
+-------------------------
+
+The largest voltage across an lv device of the cell is between b_held and latch_x: 1.46 V at the
+typical corner and 1.54 V at the fast corner in the unit bench's transient. At the fast corner
+b_held floats at 1.39 V, 0.13 V above vddl, through the hold phase of the latch, rises to 1.44 V
+as clk falls, and latch_x sits at -0.1 V at the same time. Moving the clocked pMOS of both latch
+stages to the vddl side, so that clk_latch no longer couples straight into latch_x and b_held,
+made it worse (1.56 V between b_held and latch_stack2 at the fast corner) and was not kept, so
+the kick on the floating b_held does not come mainly from clk_latch. The cell is unchanged.
