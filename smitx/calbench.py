@@ -51,7 +51,12 @@ REPEAT_TOLERANCE = 50e-6
 # An ngspice process of the cal bench has aborted with "free(): invalid size" at the start of a
 # transient, once in a sample whose twin in another run went through (CI run of 2026-12-20). The
 # sample then goes on in a new process, parsed from the same deck and seed; this many times at most.
-RESTARTS = 3
+#
+# A decision whose operating point ngspice did not find goes on in a new process too, with its
+# codes written into the deck, and ends the sample only where that process fails it as well. The
+# driver level's operating point depends on the Newton path, and one that a deck failed has been
+# found from another with the same levels written differently (see the cal bench note).
+RESTARTS = 6
 # collector currents of the main pair, as saved and as written in the raw file
 PAIR_DEVICES = {"plus": "@q.xdriver.xout.xqmainp.qnpn13g2[ic]", "minus": "@q.xdriver.xout.xqmainn.qnpn13g2[ic]"}
 PAIR = {side: f"i({name})" for side, name in PAIR_DEVICES.items()}
@@ -67,8 +72,16 @@ ERROR = re.compile(r"^\s*((error|fatal)\b(?!\s*=)|error:)|simulation\(s\) aborte
                    r"^too (few|many) parameters for subcircuit|can't find device|no such vector", re.I)
 
 
+OPERATING_POINT_FAILED = re.compile(r"operating point could not be simulated|gmin stepping failed|"
+                                    r"source stepping failed|transient op failed", re.I)
+
+
 class SessionEnded(spice.SimulationError):
     """The ngspice process ended or closed its input while it ran a batch."""
+
+
+class OperatingPointFailed(spice.SimulationError):
+    """ngspice found no operating point in a batch."""
 
 
 class Session:
@@ -127,7 +140,9 @@ class Session:
         self.logfile.flush()
         failed = [line.strip() for line in out if ERROR.search(line.strip())]
         if failed:
-            self.fail(f"ngspice failed on {label!r}: {'; '.join(failed[:4])} (log {self.log})")
+            kind = OperatingPointFailed if any(OPERATING_POINT_FAILED.search(line) for line in failed) \
+                else spice.SimulationError
+            self.fail(f"ngspice failed on {label!r}: {'; '.join(failed[:4])} (log {self.log})", kind=kind)
         return "\n".join(out)
 
     def _line(self, deadline, label):
@@ -249,28 +264,30 @@ def static_cml(name, plus, minus, vdd):
             f"r{name}p src{name}p {plus} 100\nr{name}n src{name}n {minus} 100\n")
 
 
-def sources(prefix, bits):
-    """One source a code bit, at zero until altered."""
-    return "".join(f"v{prefix}{k} {prefix}{k} 0 0\n" for k in range(bits))
+def sources(prefix, bits, levels):
+    """One source a code bit, at its level in levels until altered."""
+    return "".join(f"v{prefix}{k} {prefix}{k} 0 {levels[f'v{prefix}{k}']:.4f}\n" for k in range(bits))
 
 
-def deck(corner, netlist_text):
-    """The sample's deck, set up for a common-mode decision at zero codes."""
+def deck(corner, netlist_text, levels=None, kind="common", offset=0.0):
+    """The sample's deck, set up for a decision of a kind at the given code source levels (zero
+    codes and a common-mode decision unless given)."""
     vdd, vddl = bench.conditions(corner)
-    waves, _, _ = schedule("common", vdd, vddl)
+    waves, _, _ = schedule(kind, vdd, vddl)
+    levels = levels if levels is not None else {name: 0.0 for name in code_levels(0, 0, 0, 0, vddl)}
     mods = " ".join(f"mod{k}" for k in range(10))
     sinks = " ".join(f"sink{k}" for k in range(10))
     body = [
         bench.supplies(),
         bench.reference_current(steady=True),
         "von on 0 {vddl}\nvtxon tx_on 0 {vddl}\n",
-        sources("mod", 10),
-        sources("sink", 10),
+        sources("mod", 10, levels),
+        sources("sink", 10, levels),
         bench.code_sources("pre", 0, 3, vddl),
         bench.code_sources("post", 0, 4, vddl),
-        sources("sel", 2),
-        "vswap swap 0 0\n",
-        f"vmainp srcmainp 0 pwl({pwl(waves['mainp'])})\nvbalance shiftmainp srcmainp 0\n"
+        sources("sel", 2, levels),
+        f"vswap swap 0 {levels['vswap']:.4f}\n",
+        f"vmainp srcmainp 0 pwl({pwl(waves['mainp'])})\nvbalance shiftmainp srcmainp {offset:.6f}\n"
         "rmainp shiftmainp mainp 100\n",
         f"vmainn srcmainn 0 pwl({pwl(waves['mainn'])})\nrmainn srcmainn mainn 100\n",
         static_cml("pre", "prep", "pren", vdd),
@@ -306,6 +323,7 @@ class CalibrationBench:
         self.corner = corner
         self.vdd, self.vddl = bench.conditions(corner)
         self.folder = pathlib.Path(folder)
+        self.netlist_text = netlist_text
         self.deck = deck(corner, netlist_text)
         self.session = Session(self.folder, self.deck)
         self.restarts = 0
@@ -329,27 +347,33 @@ class CalibrationBench:
 
     def batch(self, build):
         """Runs the commands that build() returns from the session's state. Where the process ends
-        in the batch, a new one is parsed from the same deck, its state is reset to the deck's, and
-        the batch is built and run again, at most RESTARTS times a sample."""
+        in the batch or finds no operating point, a new one is parsed from the sample's deck with
+        the batch's levels in its sources (same seed, so same mismatch), and the batch is built and
+        run again, at most RESTARTS times a sample. An operating point that a new process fails as
+        well ends the sample."""
+        fresh = False
         while True:
             commands = build()
             try:
                 return self.session.command(commands)
-            except SessionEnded as exc:
+            except (SessionEnded, OperatingPointFailed) as exc:
+                if isinstance(exc, OperatingPointFailed) and fresh:
+                    raise spice.SimulationError(f"{exc}; a new process found no operating point either") from exc
                 if self.restarts >= RESTARTS:
                     raise spice.SimulationError(f"{exc}; {self.restarts} restarts already") from exc
                 self.restart()
+                fresh = True
 
     def restart(self):
+        """A new process on the sample's deck with the failed batch's codes, waveforms and offset
+        written into its sources, so the batch runs again with no alter."""
         self.restarts += 1
         self.dead_cpu += self.session.final_cpu
         self.dead_totals = tuple(dead + last for dead, last in zip(self.dead_totals, self.totals))
         self.totals = (0.0, 0.0)
         self.session.close(kill=True)
-        self.session = Session(self.folder, self.deck, name=f"cal.restart{self.restarts}")
-        self.levels = {name: 0.0 for name in self.levels}
-        self.kind = "common"
-        self.applied_offset = 0.0
+        text = deck(self.corner, self.netlist_text, self.levels, self.kind, self.applied_offset)
+        self.session = Session(self.folder, text, name=f"cal.restart{self.restarts}")
 
     def offset_changes(self):
         if self.offset == self.applied_offset:

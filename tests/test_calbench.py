@@ -217,9 +217,11 @@ class EndingSession:
 
     sessions = []
     endings = 0
+    failure = calbench.SessionEnded
 
     def __init__(self, folder, deck, name="cal"):
         self.name = name
+        self.deck = deck
         self.batches = []
         self.final_cpu = 2.0
         EndingSession.sessions.append(self)
@@ -231,17 +233,18 @@ class EndingSession:
         self.batches.append(list(lines))
         if EndingSession.endings and any(line.startswith("tran") for line in lines):
             EndingSession.endings -= 1
-            raise calbench.SessionEnded("ngspice stopped with exit -6")
+            raise EndingSession.failure("ngspice stopped with exit -6")
         return ""
 
     def close(self, kill=False):
         pass
 
 
-def ending_bench(tmp_path, monkeypatch, endings):
+def ending_bench(tmp_path, monkeypatch, endings, failure=calbench.SessionEnded):
     monkeypatch.setattr(calbench, "Session", EndingSession)
     EndingSession.sessions = []
     EndingSession.endings = endings
+    EndingSession.failure = failure
     return calbench.CalibrationBench("typ", tmp_path, "* no cells\n")
 
 
@@ -255,13 +258,19 @@ def test_an_ended_session_is_restarted_with_the_whole_state(tmp_path, monkeypatc
     cal.kind = "swing"
     cal.batch(transient_batch(cal))
     assert len(EndingSession.sessions) == 2 and cal.restarts == 1
-    again = EndingSession.sessions[1].batches[-1]
-    # modulation 5 and sink 3 set again from the deck's zeros, and the balance offset too
-    assert "alter vmod0 dc=1.2000" in again and "alter vmod2 dc=1.2000" in again
-    assert "alter vsink0 dc=1.2000" in again and "alter vsink1 dc=1.2000" in again
-    assert not any(line.startswith("alter vmod1") for line in again)
-    assert "alter vbalance dc=0.010000" in again
-    assert cal.kind == "common"
+    new = EndingSession.sessions[1]
+    # modulation 5, sink 3, the swing waveforms and the balance offset written into the new deck,
+    # so the batch runs again with no alter
+    assert not any(line.startswith("alter") for line in new.batches[-1])
+    assert new.batches[-1][-2:] == ["tran 1p 1n", "destroy all"]
+    lines = new.deck.splitlines()
+    for name, level in (("vmod0", 1.2), ("vmod1", 0.0), ("vmod2", 1.2), ("vsink0", 1.2), ("vsink1", 1.2),
+                        ("vsink2", 0.0), ("vswap", 0.0)):
+        assert f"{name} {name[1:]} 0 {level:.4f}" in lines
+    assert "vbalance shiftmainp srcmainp 0.010000" in lines
+    swing, _, _ = calbench.schedule("swing", 2.5, 1.2)
+    assert f"vmainp srcmainp 0 pwl({calbench.pwl(swing['mainp'])})" in lines
+    assert cal.kind == "swing"
     assert cal.cpu_seconds() == pytest.approx(2.0 + 1.0)
 
 
@@ -270,3 +279,29 @@ def test_restarts_are_limited(tmp_path, monkeypatch):
     with pytest.raises(spice.SimulationError, match="restarts already"):
         cal.batch(transient_batch(cal))
     assert cal.restarts == calbench.RESTARTS
+
+
+def test_a_failed_operating_point_goes_on_in_a_new_process(tmp_path, monkeypatch):
+    cal = ending_bench(tmp_path, monkeypatch, endings=1, failure=calbench.OperatingPointFailed)
+    cal.offset = 0.01
+    cal.batch(transient_batch(cal))
+    assert len(EndingSession.sessions) == 2 and cal.restarts == 1
+    assert not any(line.startswith("alter") for line in EndingSession.sessions[1].batches[-1])
+    assert "vbalance shiftmainp srcmainp 0.010000" in EndingSession.sessions[1].deck.splitlines()
+
+
+def test_an_operating_point_failed_in_a_new_process_ends_the_sample(tmp_path, monkeypatch):
+    cal = ending_bench(tmp_path, monkeypatch, endings=2, failure=calbench.OperatingPointFailed)
+    with pytest.raises(spice.SimulationError, match="new process found no operating point either"):
+        cal.batch(transient_batch(cal))
+    assert cal.restarts == 1
+
+
+def test_operating_point_failures_are_told_from_other_errors():
+    for line in ("Warning: Dynamic gmin stepping failed", "Warning: source stepping failed",
+                 "Error: Transient op failed, timestep too small",
+                 "Error: The operating point could not be simulated successfully."):
+        assert calbench.ERROR.search(line) and calbench.OPERATING_POINT_FAILED.search(line)
+    for line in ("doAnalyses: TRAN:  Timestep too small; time = 3.32e-09, timestep = 1.25e-21",
+                 "Error: no such vector v(padq)", "unknown subckt: xdriver"):
+        assert calbench.ERROR.search(line) and not calbench.OPERATING_POINT_FAILED.search(line)

@@ -5,7 +5,7 @@ import pathlib
 import numpy as np
 import pytest
 
-from smitx import flatten
+from smitx import bench, flatten
 from smitx.spice import SimulationError
 
 ROOT = pathlib.Path(__file__).resolve().parent.parent
@@ -144,7 +144,8 @@ def test_a_sink_below_zero_is_the_dac_end():
 def test_groups_flip_the_data_and_idle_once():
     first, second, idle = devices_bench.groups("typ")
     assert (first["pre"], first["post"], first["mod"], first["sink"]) == (0, 0, 748, 200)
-    assert (second["pre"], second["post"], second["mod"], second["sink"]) == (1, 10, 677, 446)
+    assert (second["pre"], second["post"]) == (bench.FFE_PRE, bench.FFE_POST)
+    assert (second["mod"], second["sink"]) == (677, 446)
     assert first["tx_on"] and second["tx_on"] and not idle["tx_on"]
     values = devices_bench.steps(first)
     assert len(values) == devices_bench.FLIP_STEPS + 1

@@ -208,6 +208,18 @@ of the sample and the swing transients 46%. The aim of 3 CPU minutes a sample is
 operating point that converges without gmin stepping would save most of the first part, and a
 threshold that stays put when the data starts would let a swing decision stop after 6 periods.
 
+On the blocks of 2026-12-21 with pair keepers in place of the output stage's emitter bleeds, the
+same command at typ gave 20 swing decisions at 48.8 CPU s on average (15.0 s operating point, 33.6 s transient)
+before it stopped at its 23rd decision (see Failures met). With the bleeds back, a sample at
+slow ran through for the first time: 769.5 mVppd and -3.93 mV, codes 635 and 150, 40 decisions,
+none at a DAC end, six unsettled, no restart, the repeated decision moved no voltage, 1880.5 CPU s
+(996 s operating points, 891 s transients; swing decisions about 60 s, common-mode ones 30 s). One swing decision at typ (codes 680 and 335) took 34.7 s of transient with
+644 time points, 3.5 Newton iterations a point and about 9.5 ms of device evaluation an
+iteration. With the step limit raised from 200 ps to 1 ns the transient took 28.1 s, but peakp
+moved by 0.12 mV and the comparator input by 0.07 mV, half a modulation step, so the limit stays
+at 200 ps. The operating point takes 700 to 1100 Newton iterations of gmin stepping, against
+about 20 for a direct solution, and is where the remaining cut lies (see the driver level note).
+
 Runs with mismatch
 ------------------
 
@@ -322,12 +334,26 @@ stepping failed and singular matrices (at the output stage's degeneration and he
 modulation DAC and the reference), and at the fast corner the fourth decision stopped the same
 way. The default solver is kept.
 
+Operating point of a late decision. A sample at typ on the blocks of 2026-12-21 (pair keepers
+in the output stage) stopped at its 23rd decision, the second common-mode one, at modulation 683
+and sink 256: dynamic gmin, true gmin and source stepping failed and the transient start stopped
+with a time step too small, every node NaN. The same operating point, run alone in batch mode
+from a deck with the code levels written into it, was found by dynamic gmin stepping in 13 to
+25 CPU s when the levels were written as 1.2 and 0.0, and failed every method (75 CPU s) when
+they were written as 1.2000 and 0.0000, in a new process as much as late in a long one. A run of
+ngspice under valgrind on a current DAC alone, which shows the same NaN in its first Newton
+iteration, reported no memory error, so the point is lost on an ill-conditioned Newton path and
+not on uninitialised memory (see the driver level note). With the output stage's emitter bleeds
+back in place, the deck that failed (levels written as 1.2000) found the point in 24 CPU s. A
+decision whose operating point fails now goes on in a new process with its codes, waveforms and
+offset written into the deck, and the sample ends where that fails too.
+
 ngspice aborted within a sample. In the CI run of 2026-12-20 the lane bench's calibration at
 typ stopped at its 29th decision: the ngspice process aborted with "free(): invalid size" at the
 start of a common-mode transient, after 28 decisions equal to those of the cal bench's own
 sample at typ in the same run, which went through all 41. The cause inside ngspice was not
 found; the shared-library session had failed the same way before. A sample whose process ends
 in a batch now goes on in a new process, parsed from the same deck and seed: the codes, the
-waveforms of the kind of run and the balance offset are set again and the batch runs again,
-at most three times a sample. The bench prints ngspice_restarts, and its CPU count keeps the
-ended process's last reading.
+waveforms of the kind of run and the balance offset are set again and the batch runs again.
+Aborted processes and failed operating points together restart a sample at most six times.
+The bench prints ngspice_restarts, and its CPU count keeps the ended process's last reading.

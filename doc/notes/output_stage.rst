@@ -185,3 +185,16 @@ In calibration a helper whose tail is at zero units sits with its drive line nea
 with its collector one vbe below vdd it reached 1.68 V at the hot corner. The 215 ohm under the
 helper diode lowers the helper supply by about 0.1 V, which holds that helper at 1.55 V and
 leaves the main helper 0.37 V at the cold corner.
+
+Pair keepers in place of the bleeds. The 1 Mohm bleeds are a trickle current, so they were
+replaced by pair keepers: four of the hundred keeper emitters (two on the main pair emitter, one
+each on pre and post, 48 under each pad cascode), mirrored from the keeper reference and run only
+in burst idle. The unit testbench passed at all five corners with them (idle tails at 1.21 V at
+the hot corner, worst bias-fed vce 1.56 V, keepers within 1.5% of the tail). In the driver level
+they failed. A tap at zero units has no tail current while the lane runs, and in calibration
+(pre and post at zero) its pair emitter then had no path to ground at all. The pre and post tails
+sat at 1.56 V at the hot corner in the devices bench, and the cal bench's operating point at typ,
+modulation 683 and sink 256, failed every stepping method (75 CPU s) where the same deck with the
+bleeds found it in 24 CPU s. The bleeds are back. A zero-unit tap's emitter can only be held by a
+current through its pair, so removing them needs a change in how a tap at zero units is turned
+off, which has not been designed.
