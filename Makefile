@@ -5,7 +5,10 @@ CORNER ?= typ
 JOBS ?= $(shell nproc)
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: setup build test unit signoff lane cal devices channel plots clean
+LOGIC_RTL := rtl/serial_map.sv rtl/follow.sv rtl/calibration.sv rtl/synchroniser.sv rtl/prbs7_word.sv \
+             rtl/serialiser.sv rtl/smitx_logic.sv
+
+.PHONY: setup build test unit signoff lane cal devices channel plots clean crossed logic
 
 setup: $(VENV)/ready
 
@@ -18,7 +21,9 @@ build: setup
 	mkdir -p build/check
 	$(PY) channel/ladder.py --out build/check/ladder.sp
 	cmp build/check/ladder.sp channel/ladder.sp
-	iverilog -g2012 -Wall -o build/check/calibration.vvp tb/cal_replay.sv rtl/calibration.sv
+	iverilog -g2012 -Wall -o build/check/calibration.vvp tb/cal_replay.sv rtl/calibration.sv rtl/follow.sv
+	verilator --lint-only -Wall $(LOGIC_RTL) --top-module smitx_logic
+	yosys -q -l build/check/synth.log -p "read_slang $(LOGIC_RTL); synth -top smitx_logic; stat"
 
 unit: build
 	$(PY) -m pytest -q tests
@@ -36,6 +41,9 @@ test: unit signoff
 lane: setup
 	$(PY) benches/lane.py lane --corner $(CORNER) --plot doc/eye_$(CORNER).png
 
+logic: build
+	$(PY) benches/logic.py --out build/runs/logic
+
 cal: setup
 	$(PY) benches/cal.py --corner $(CORNER)
 
@@ -45,6 +53,9 @@ devices: setup
 channel: setup
 	$(PY) channel/ladder.py
 	$(PY) channel/plot_loss.py
+
+crossed: setup
+	$(PY) benches/crossed.py --jobs $(JOBS)
 
 clean:
 	rm -rf build

@@ -1,9 +1,8 @@
 #!/usr/bin/env python3
-"""The lane and model benches: PRBS7 through the transistor lane, pads and channel to the far-end slicer.
+"""The lane bench: PRBS7 through the transistor lane, pads and channel to the far-end slicer.
 
-The lane bench first calibrates the corner's driver level with the cal bench's own search (until
-the model exists, on which the plan runs the logic's calibration) and runs the lane with the
-codes that it found."""
+The codes come from the logic's calibration on the model's plant at the bench's corner, and the
+model's eye at those codes is compared with the lane's on the same bits."""
 
 import argparse
 import os
@@ -14,19 +13,41 @@ import sys
 ROOT = pathlib.Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
-from smitx import bench, lanedeck, measure, raw, spice  # noqa: E402
-from smitx.cells import netlist  # noqa: E402
+from model import agreement, plant  # noqa: E402
+from smitx import bench, lanedeck, logic, measure, raw, spice  # noqa: E402
 
 PREROLL_BITS = 110
 COMPARED_BITS = 128
 STEP = 1e-12
 MAX_STEP = 50e-12
-# what the lane prints of the calibration that it runs first
-CAL_FIGURES = ("swing_mvppd", "cm_error_mv", "modulation_code", "sink_code", "calibration_failed", "cpu_s")
 
 
 def cpu_seconds():
     return resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime
+
+
+def process_cpu_seconds():
+    children, own = (resource.getrusage(who) for who in (resource.RUSAGE_CHILDREN, resource.RUSAGE_SELF))
+    return children.ru_utime + children.ru_stime + own.ru_utime + own.ru_stime
+
+
+def calibrated_codes(corner, folder):
+    """The plant fitted at the corner and the (modulation, sink) codes that the logic locks on it."""
+    fitted = plant.measure_plant(corner, folder / "plant")
+    found = logic.calibrate_on_plant(fitted, folder / "logic")
+    if found["failed"] or not found["locked"]:
+        raise spice.SimulationError(f"the logic's calibration on the model's plant did not lock "
+                                    f"(cause {found['cause']})")
+    modulation, sink = found["modulation"], found["bias"]
+    a0, a1 = fitted["swing_mvppd"]
+    c0, c_mod, c_bias = fitted["cm_v"]
+    figures = {
+        "modulation_code": modulation,
+        "sink_code": sink,
+        "plant_swing_mvppd": a0 + a1 * modulation,
+        "plant_cm_error_mv": (c0 + c_mod * modulation + c_bias * sink - (fitted["vdd"] - bench.CM_DROP)) * 1e3,
+    }
+    return (modulation, sink), figures
 
 
 def run_lane(corner, folder, codes, compared=COMPARED_BITS, preroll=PREROLL_BITS, plot=None, max_step=MAX_STEP):
@@ -127,80 +148,9 @@ def draw_eye(t, rx, first, compared, result, path, corner):
     plt.close(fig)
 
 
-def model_figures(corner, folder):
-    """What the model has so far: the channel's loss, and the far-end pulse of one isolated
-    main-tap bit from the predrivers and output stage at the corner, with the FFE weights and
-    the plan's codes (no calibration runs in this bench)."""
-    folder = spice.prepare(folder)
-    vdd, vddl = bench.conditions(corner)
-    deck = "\n".join([
-        "channel loss",
-        lanedeck.channel_text(),
-        "xchannel inp inn outp outn 0 channel",
-        "vinp src 0 dc 0 ac 1",
-        "rsource src inp 50",
-        "rinn inn 0 50",
-        "routp outp 0 50",
-        "routn outn 0 50",
-        ".control",
-        "ac lin 1 5g 5g",
-        "let gain = 2*mag(v(outp))",
-        "let loss_db = db(gain)",
-        "print loss_db",
-        ".endc",
-        ".end",
-    ])
-    found = spice.figures(spice.run(deck, folder, name="channel_ac"))
-    if "loss_db" not in found:
-        raise spice.SimulationError("the channel's AC run printed no loss")
-    figures = {"channel_loss_5ghz_db": found["loss_db"]}
-
-    # an isolated one: main high for one ui, pre one ui earlier, post one ui later
-    edge = 25e-12
-    start = 2e-9
-    def bit(name, at):
-        high, low = vdd, vdd - 0.3
-        wave = (f"0 {low:.4f} {at:.4g} {low:.4f} {at + edge:.4g} {high:.4f} "
-                f"{at + bench.UI:.4g} {high:.4f} {at + bench.UI + edge:.4g} {low:.4f}")
-        other = (f"0 {high:.4f} {at:.4g} {high:.4f} {at + edge:.4g} {low:.4f} "
-                 f"{at + bench.UI:.4g} {low:.4f} {at + bench.UI + edge:.4g} {high:.4f}")
-        return (f"v{name}p s{name}p 0 pwl({wave})\nv{name}n s{name}n 0 pwl({other})\n"
-                f"r{name}p s{name}p {name}p 100\nr{name}n s{name}n {name}n 100\n")
-    mods = " ".join(f"mod{k}" for k in range(10))
-    sinks = " ".join(f"sink{k}" for k in range(10))
-    body = [
-        bench.supplies(),
-        bench.reference_current(steady=True),
-        lanedeck.code_lines(bench.plan_codes(corner) + (bench.FFE_PRE, bench.FFE_POST), vddl),
-        bit("pre", start - bench.UI), bit("main", start), bit("post", start + bench.UI),
-        "vcmpclk cmpclk 0 0",
-        "xdriver prep pren mainp mainn postp postn iref on tx_on",
-        f"+ {mods}",
-        f"+ {sinks}",
-        "+ pre0 pre1 pre2 post0 post1 post2 post3 sel0 sel1 swap cmpclk cmpout padp padn vtail vdd vddl 0 driver",
-        bench.far_end(vdd, precharged=False),
-        ".control",
-        f"tran 5p {start + 4e-9:.4g}",
-        "let far = v(rxp)-v(rxn)",
-        f"meas tran base find far at={start:.4g}",
-        "meas tran top max far",
-        "let pulse_peak_mv = (top-base)*1e3",
-        "print pulse_peak_mv",
-        ".endc",
-    ]
-    pulse = "\n".join([f"smitx pulse at {corner}", spice.corner_header(corner), netlist(),
-                       (ROOT / "ip" / "levels" / "driver.sp").read_text(), lanedeck.channel_text(),
-                       "\n".join(body), ".end"])
-    found = spice.figures(spice.run(pulse, folder, name="pulse"))
-    if "pulse_peak_mv" not in found:
-        raise spice.SimulationError("the pulse run printed no peak")
-    figures["pulse_peak_mv"] = found["pulse_peak_mv"]
-    return figures
-
-
 def main(argv=None):
-    parser = argparse.ArgumentParser(description="lane and model benches")
-    parser.add_argument("bench", choices=["lane", "model"])
+    parser = argparse.ArgumentParser(description="lane bench")
+    parser.add_argument("bench", choices=["lane"])
     parser.add_argument("--corner", default=os.environ.get("SIGNOFF_CORNER", "typ"))
     parser.add_argument("--out", type=pathlib.Path)
     parser.add_argument("--compared", type=int, default=COMPARED_BITS)
@@ -210,15 +160,17 @@ def main(argv=None):
     args = parser.parse_args(argv)
     folder = args.out or pathlib.Path(os.environ.get("SIGNOFF_DIR", ROOT / "build" / "runs" / f"{args.bench}.{args.corner}"))
     try:
-        if args.bench == "model":
-            figures, failures = model_figures(args.corner, folder), []
-        else:
-            calibrated, (modulation, sink) = lanedeck.lane_codes(args.corner, folder)
-            found = (modulation, sink, bench.FFE_PRE, bench.FFE_POST)
-            figures, failures = run_lane(args.corner, folder, found, args.compared, args.preroll, args.plot,
-                                         args.max_step)
-            figures.update({f"cal_{key}": calibrated[key] for key in CAL_FIGURES})
-            figures["cpu_s"] += calibrated["cpu_s"]
+        folder = spice.prepare(folder).resolve()
+        (modulation, sink), calibrated = calibrated_codes(args.corner, folder)
+        found = (modulation, sink, bench.FFE_PRE, bench.FFE_POST)
+        figures, failures = run_lane(args.corner, folder, found, args.compared, args.preroll, args.plot,
+                                     args.max_step)
+        figures.update(calibrated)
+        if not failures:
+            first = lanedeck.CLOCK_START + args.preroll * bench.UI
+            figures.update(agreement.lane_agreement(args.corner, folder, found, first, args.compared))
+        figures["lane_cpu_s"] = figures.pop("cpu_s")
+        figures["cpu_s"] = process_cpu_seconds()
     except (spice.SimulationError, measure.MeasureError, raw.RawError, ValueError) as exc:
         print(f"error: {exc}", file=sys.stderr)
         return 1

@@ -124,10 +124,13 @@ Characteristics
 All figures below are schematic: transistor netlists with estimated wire loads, nothing
 extracted. Each names the run that made it.
 
-Data through the lane (lane bench at typ, run of 2026-12-20). The bench first calibrates the
-corner's driver level with the cal bench's own search, then runs the whole transistor lane with
-those codes and the reset FFE weights (pre 1, post 10) from an operating point of the whole
-lane, 110 bits of pre-roll and 128 compared bits of PRBS7 through the project's channel.
+Data through the lane (lane bench at typ). The bench fits the model's plant to operating points
+of the driver level at its corner, runs the logic's bring-up on that plant, and runs the whole
+transistor lane with the codes that the logic locked and the reset FFE weights (pre 1, post 10),
+from an operating point of the whole lane, with 110 bits of pre-roll and 128 compared bits of
+PRBS7 through the project's channel. The figures below are from a run of the lane with codes
+680 and 335 on 2026-12-21, after the clock buffer, retimer, 8:4 stage and 4:1 mux currents were
+cut; the logic on the typical plant locks 687 and 322.
 
 .. list-table::
    :header-rows: 1
@@ -137,24 +140,61 @@ lane, 110 bits of pre-roll and 128 compared bits of PRBS7 through the project's 
    * - errors at the far-end slicer (+/-20 mV band, best phase)
      - 0 of 128
    * - far-end eye height and width
-     - 164.5 mV, 0.71 UI
+     - 164.9 mV, 0.71 UI
    * - energy, both supplies with clock buffers and the launch flip-flops
-     - 26.14 pJ/bit (the limit is 25)
+     - 23.54 pJ/bit (the limit is 25, the plan's target 14)
    * - far-end baseline before the first compared bit
-     - -0.01 mV
-   * - tails of the output stage (pre, main, post) against their operating point
-     - 0.51, 10.64, 5.07 mA, within 1.0% before the first compared bit
-   * - codes found by the calibration (modulation, bias)
-     - 680, 335
+     - -0.06 mV
+   * - worst tail against its operating point before the first compared bit
+     - 1.07%
    * - cost
-     - 5.45 CPU s a bit for the lane's run, 3020 CPU s in all with the calibration (1601)
+     - 5.65 CPU s a bit for the lane's run
 
 .. image:: eye_typ.png
 
-Calibration path (cal bench, one sample without mismatch at each corner, runs of 2026-12-20;
-the typical row is the lane bench's own calibration). The swing is read from the pad waveform
-with the codes that the calibration module picked; the limits are 760 to 840 mVppd and
-+/-25 mV.
+Model (model bench, plan codes, pre 1, post 10, runs of 2026-12-21). The timing margin is the
+whole opening of the 1e-12 contour of the worst-case eye at the +/-20 mV band widened by
+7.03 times the noise (1 mV at the receiver and the driver's own), less 2 x 7.03 x 0.5 ps of
+random jitter.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - typ
+     - slow
+     - fast
+     - hot
+   * - timing margin at 1e-12 (limit 0.2 UI)
+     - 0.394 UI
+     - 0.352 UI
+     - 0.441 UI
+     - 0.411 UI
+   * - far-end eye on PRBS7
+     - 158.8 mV, 0.689 UI
+     - 142.8 mV, 0.671 UI
+     - 175.0 mV, 0.706 UI
+     - 167.4 mV, 0.697 UI
+   * - worst-case eye
+     - 130.0 mV, 0.544 UI
+     - 116.0 mV, 0.515 UI
+     - 145.4 mV, 0.572 UI
+     - 137.2 mV, 0.552 UI
+   * - driver noise at the far end
+     - 0.763 mV rms
+     - 0.827 mV rms
+     - 0.617 mV rms
+     - 0.805 mV rms
+
+At the cold corner the model has no figure, because the driver level's operating point is not
+found there. The model's eye at the lane's codes was 151.2 mV against the lane's 164.5 mV on the
+same bits (8.1%, lane run of 2026-12-20).
+
+.. image:: bathtub_typ.png
+
+Calibration path (cal bench, one sample without mismatch at each corner). The swing is read
+from the pad waveform with the codes that the calibration module picked; the limits are 760 to
+840 mVppd and +/-25 mV.
 
 .. list-table::
    :header-rows: 1
@@ -165,34 +205,38 @@ with the codes that the calibration module picked; the limits are 760 to 840 mVp
      - Modulation code
      - Bias code
      - CPU s
+     - Run
    * - typ
      - 793.7
      - -0.68
      - 680
      - 335
      - 1601
+     - 2026-12-20
+   * - slow
+     - 769.5
+     - -3.93
+     - 635
+     - 150
+     - 1881
+     - 2026-12-21
    * - hot
      - 791.0
      - +2.57
      - 636
      - 268
      - 2243
-   * - slow
-     - no figure: the twelfth decision had no operating point
+     - 2026-12-20
+   * - fast
+     - no figure: a decision takes 160 to 190 CPU s, past the bench's 60 minutes a sample
+     -
      -
      -
      -
      -
    * - cold
-     - no figure: two runs stopped at the second decision's operating point; the first decision
-       alone takes about 440 CPU s
+     - no figure: the driver level's operating point is not found
      -
-     -
-     -
-     -
-   * - fast
-     - no figure: the eighth decision had no operating point (CI run of 2026-12-20); a decision
-       takes 160 to 190 CPU s
      -
      -
      -
@@ -202,11 +246,37 @@ With the kit's mismatch (ten samples at typical, CI run of 2026-12-20), samples 
 trained 774.7 and 789.9 mVppd with common-mode errors of +16.0 and +8.4 mV, and the other
 eight stopped after 0 to 12 decisions on an operating point that ngspice did not find.
 
-Device voltages in DC (devices bench at typ, run of 2026-12-20, 99 CPU s): the worst Vce of a
-bias-fed npn13G2 1.49 V (limit 1.6 V), of a signal npn13G2 1.70 V (limit 2.0 V), the largest
-collector current per emitter 2.22 mA (limit 3 mA) and the largest voltage across an sg13_lv
-device 1.20 V (limit 1.32 V), over the driver level at both ends of the calibration range with
-data one and zero, in burst idle, and every block's unit bench.
+The logic's bring-up on the plan's plant at each corner (logic bench) ends within 0.3 mV of the
+common-mode target and between 799.5 and 800.3 mVppd.
+
+Device voltages in DC (devices bench, runs of 2026-12-21), over the driver level at both ends
+of the calibration range with data one and zero, in burst idle, and every block's unit bench:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure (limit)
+     - typ
+     - slow
+     - hot
+   * - worst Vce of a bias-fed npn13G2 (1.6 V)
+     - 1.464 V
+     - 1.479 V
+     - 1.570 V
+   * - worst Vce of a signal npn13G2 (2.0 V)
+     - 1.695 V
+     - 1.628 V
+     - 1.672 V
+   * - largest collector current per emitter (3 mA)
+     - 2.216 mA
+     - 1.647 mA
+     - 2.202 mA
+   * - largest voltage across an sg13_lv device (1.32 V)
+     - 1.20 V
+     - 1.14 V
+     - 1.26 V
+
+At the fast and cold corners the bench's burst-idle operating point does not finish.
 
 Output stage with pads (return_loss deck, CI run of 2026-12-20): sdd22 at most -14.37 dB at
 typical and -11.49 dB at the worst corner (slow); the lane's own load on each pad 128.8 fF at
@@ -214,27 +284,60 @@ typical and 135.2 fF at the worst corner (cold).
 
 Channel: 14.00 dB of loss at 5 GHz (channel tests, ngspice AC run of the generated ladder).
 
+Start-up (start bench, runs of 2026-12-21). After a power-up from zero supplies and the
+reference current's edge, the bias block and the DAC gate lines settle within 1% in 7.4 to 12.9
+ns at every corner. The tails and sinks of the output stage take 20.6 to 54 ns and the peak
+threshold more than 80 ns, against the 20 ns of the plan's Start-up section.
+
 Supply current of the blocks
 ----------------------------
 
-Each block's design note gives the current that its unit bench drew at the typical corner.
-The lane's 26.14 pJ/bit at 10 Gb/s is 261 mW from both supplies.
+Currents at the typical corner. The driver level's blocks are from the start bench's operating
+point; the serialiser's and clock blocks' from their unit benches, times the copies in the lane
+(energy note).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Group
+     - Plan (mA)
+     - Measured (mA)
+   * - output stage (tails and sinks)
+     - 21.7
+     - 24.10
+   * - predrivers
+     - 6
+     - 7.89
+   * - bias, DACs, tap_bias, bandgap, reference, detectors
+     - 2
+     - 1.49
+   * - 4:1 muxes and selection
+     - 6
+     - 11.47
+   * - retimers, 8:4 stage, level shifters
+     - 10
+     - 22.19
+   * - clock buffer, divider, converter
+     - 8
+     - 10.37
+
+The clock lines' terminations add 16.0 mA (4.0 pJ/bit), set by the bench's clock-source levels.
 
 Limitations
 -----------
 
-* The energy is 26.14 pJ/bit at typical, over the limit of 25.
 * The driver level's operating point needs dynamic gmin stepping at every code, and at the
-  slow, fast and cold corners some decisions of the calibration find none, so those corners have
-  no calibration and no lane run. A calibration sample costs about 25 CPU minutes at typical
-  against the plan's 3, and the lane 5.45 CPU s a bit against 2.
-* The first calibration module searches the swing and then the common mode; it does not yet
-  move the modulation code with each bias step as the plan's logic will.
+  cold corner it is not found, so that corner has no calibration, model or lane figure. A
+  calibration sample costs about 25 CPU minutes at typical against the plan's 3, and the lane
+  5.65 CPU s a bit against 2.
+* Bias nodes of the output stage and the peak threshold settle in more than the plan's 20 ns.
 * The bias DAC is not monotonic in one mismatch sample (note on the current DAC).
 * Each output pair's emitter node has a 1 Mohm bleed to ground, a trickle that the output
   stage is to be redesigned without.
+* The model's best FFE setting at typical is pre 0, post 10; the reset values stay at pre 1,
+  post 10 (model note).
 * The lane bench launches its 32 inputs from bench latches with the kit flip-flop's measured
   delay, edges and output resistance, not yet at the routed delay.
-* No logic, model, burst or start bench, layout or planted fault exists yet.
+* No flow run, burst bench, layout or circuit fault exists yet.
 * In transient, TSPC dynamic nodes and fast CMOS edges take sg13_lv devices to 1.38 to
   1.54 V for up to a clock phase; only the DC limit of 1.32 V is held.

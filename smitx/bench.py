@@ -14,7 +14,7 @@ WORD_PERIOD = 32 * UI
 FAR_END_COUPLING = "10n"
 SLICER_BAND = 0.02
 
-# reset values of the ffe registers, chosen for the project's channel
+# reset values of the ffe registers; see the model note on the weight choice
 FFE_PRE = 1
 FFE_POST = 10
 

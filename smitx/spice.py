@@ -40,9 +40,10 @@ def corner(name):
     return table[name]
 
 
-def header(name):
-    """The model and condition lines of one corner, as signoff writes them."""
-    c = corner(name)
+def header(name, conditions=None):
+    """The model and condition lines of one corner, as signoff writes them; conditions given
+    as a table of the same keys make a corner outside the limits (a crossed corner)."""
+    c = corner(name) if conditions is None else conditions
     models = pdk_root() / "libs.tech" / "ngspice" / "models"
     process = c["process"]
     res, cap, hbt = (c.get(k, "typ") for k in ("res", "cap", "hbt"))

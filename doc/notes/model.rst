@@ -383,15 +383,15 @@ Failures met
 ------------
 
 No operating point at the cold corner
-  After the reference and the output stage changed on 2026-12-21 (narrower rsil resistors in the
-  reference, pair keepers in place of the 1 Mohm bleeds in the output stage), two bench runs at
-  cold stopped at the pulse run's operating point: dynamic gmin stepping, true gmin stepping,
-  source stepping and the transient operating point all failed, the last with trouble at the pre
-  predriver's gain pair. An operating point of the same deck alone failed gmin and source stepping
-  as well, while the deck written before those changes found its operating point in 146 CPU
-  seconds. Which of
-  the two changes is the cause has not been found. The bench exits with ngspice's messages and
-  prints no figure.
+  After the reference changed on 2026-12-21 (its threshold buffers removed and its rsil resistors
+  narrowed), bench runs at cold stopped at the pulse run's operating point: dynamic gmin
+  stepping, true gmin stepping, source stepping and the transient operating point all failed,
+  the last with trouble at the pre predriver's gain pair. The deck written before that change
+  found its operating point in 146 CPU seconds. A later run, with the output stage back at its
+  committed version, stopped the same way. In the note on the driver level's operating point
+  the whole level at cold did not finish in 1200 CPU s and finished in 79 s with the bandgap
+  replaced by a source. The bench exits
+  with ngspice's messages and prints no figure.
 
 Tail of one tap under the next tap's pulse
   The first pulse run placed the bits in the order pre, main, post, 3 ns apart. The main tap's

@@ -22,33 +22,53 @@ ser_data[31:0] 312.5 Mb/s ─► 32 launch flip-flops ─► 16 tspc_mux2 ─►
 ## Results
 
 Each figure is schematic (transistor netlists with estimated wire loads, nothing extracted)
-and names the run that made it. The limits are the specification's.
+or from the model, and names the run that made it. The limits are the specification's.
 
-| Figure | Limit | Result | Run |
-|---|---|---|---|
-| PRBS7 errors at the far-end slicer, typical | 0 | 0 of 128 compared bits | lane bench at typ, run of 2026-12-20 |
-| Far-end eye at the slicer, typical | at least 60 mV and 0.40 UI (on the extracted stage) | 164.5 mV, 0.71 UI | lane bench at typ, run of 2026-12-20 |
-| Energy, typical, both supplies with clock buffers | at most 25 pJ/bit | 26.14 pJ/bit (unmet) | lane bench at typ, run of 2026-12-20 |
-| Far-end baseline before the first compared bit | within 2 mV | -0.01 mV | lane bench at typ, run of 2026-12-20 |
-| Calibrated swing and common-mode error, typical | 760 to 840 mVppd, within 25 mV | 793.7 mVppd, -0.68 mV (codes 680, 335) | the lane bench's own calibration at typ, run of 2026-12-20 |
-| Calibrated swing and common-mode error, hot | 760 to 840 mVppd, within 25 mV | 791.0 mVppd, +2.57 mV (codes 636, 268) | cal bench at hot, run of 2026-12-20 |
-| Calibration at slow, fast and cold | a figure | none: a decision's operating point is not found (unmet) | cal bench at each corner, CI run of 2026-12-20 |
-| Worst Vce of a bias-fed npn13G2, typical | at most 1.6 V | 1.49 V | devices bench at typ, run of 2026-12-20 |
-| Worst Vce of a signal npn13G2, typical | at most 2.0 V | 1.70 V | devices bench at typ, run of 2026-12-20 |
-| Worst collector current per emitter, typical | at most 3 mA | 2.22 mA | devices bench at typ, run of 2026-12-20 |
-| Worst sg13_lv terminal voltage in DC, typical | at most 1.32 V | 1.20 V | devices bench at typ, run of 2026-12-20 |
-| Return loss, output stage with pads | at most -10 dB | -14.37 dB at typ; worst -11.49 dB (slow) over the five corners | return_loss deck, `signoff sim` at typ and CI run of 2026-12-20 |
-| Lane's own load on each pad | at most 140 fF | 128.8 fF at typ; worst 135.2 fF (cold) | return_loss deck, `signoff sim` at typ and CI run of 2026-12-20 |
-| Calibrated swing and common mode with mismatch, ten samples at typical | 760 to 840 mVppd, within 25 mV | 774.7 and 789.9 mVppd, +16.0 and +8.4 mV in two samples; the other eight stopped on an operating point (unmet) | cal bench, CI run of 2026-12-20 |
-| Channel loss at 5 GHz | 14 dB within 0.3 dB | 14.00 dB | channel tests (ngspice AC of the generated ladder) |
+| Figure | Limit | Result | Kind | Run |
+|---|---|---|---|---|
+| PRBS7 errors at the far-end slicer, typical | 0 | 0 of 128 compared bits | schematic | lane at typ, codes 680 and 335, run of 2026-12-21 |
+| Far-end eye at the slicer, typical | at least 60 mV and 0.40 UI (on the extracted stage) | 164.9 mV, 0.71 UI | schematic | the same lane run |
+| Energy, typical, both supplies with clock buffers | at most 25 pJ/bit | 23.54 pJ/bit | schematic | the same lane run |
+| Far-end baseline before the first compared bit | within 2 mV | -0.06 mV | schematic | the same lane run |
+| Timing margin at 1e-12 | at least 0.2 UI | 0.394 (typ), 0.352 (slow), 0.441 (fast), 0.411 (hot); no figure at cold (unmet) | model | model bench at each corner, runs of 2026-12-21 |
+| Model against transistors on the far-end eye | within 20% | 8.1% at typical | model and schematic | model pulses against the lane run of 2026-12-20 |
+| Calibrated swing and common-mode error | 760 to 840 mVppd, within 25 mV | 793.7 mVppd and -0.68 mV (typ, 2026-12-20), 769.5 and -3.93 (slow, 2026-12-21), 791.0 and +2.57 (hot, 2026-12-20); no figure at fast and cold (unmet) | schematic | cal bench at each corner |
+| Calibrated swing and common mode with mismatch, ten samples at typical | 760 to 840 mVppd, within 25 mV | 774.7 and 789.9 mVppd, +16.0 and +8.4 mV in two samples; the other eight stopped on an operating point (unmet) | schematic | cal bench, CI run of 2026-12-20 |
+| Logic bench: failed checks, cases, outputs unknown after reset | 0, at least 3, 0 | 0, 15, 0 | RTL on the model's plant | logic bench, run of 2026-12-21 |
+| Bias settling after the reference current (own row) | at most 20 ns | bias block and DAC lines within 13 ns; output stage tails and sinks 20.6 to 54 ns, peak threshold over 80 ns (unmet) | schematic | start bench at each corner, runs of 2026-12-21 |
+| Worst Vce of a bias-fed npn13G2 | at most 1.6 V | 1.464 (typ), 1.479 (slow), 1.570 V (hot); fast and cold do not finish (unmet) | schematic | devices bench, runs of 2026-12-21 |
+| Worst Vce of a signal npn13G2 | at most 2.0 V | 1.695, 1.628, 1.672 V (typ, slow, hot) | schematic | devices bench, runs of 2026-12-21 |
+| Worst collector current per emitter | at most 3 mA | 2.216, 1.647, 2.202 mA (typ, slow, hot) | schematic | devices bench, runs of 2026-12-21 |
+| Worst sg13_lv terminal voltage in DC | at most 1.32 V | 1.20, 1.14, 1.26 V (typ, slow, hot) | schematic | devices bench, runs of 2026-12-21 |
+| Return loss, output stage with pads | at most -10 dB | -14.37 dB at typ; worst -11.49 dB (slow) | schematic | return_loss deck, CI run of 2026-12-20 |
+| Lane's own load on each pad | at most 140 fF | 128.8 fF at typ; worst 135.2 fF (cold) | schematic | return_loss deck, CI run of 2026-12-20 |
+| Channel loss at 5 GHz | 14 dB within 0.3 dB | 14.00 dB | channel model | channel tests |
 
-All figures are schematic. CI runs every bench at every corner and prints the verdict with
-its figures; the table above is from the runs it names, not from CI.
+CI runs every bench at every corner and prints the verdict with its figures; the table above
+is from the runs it names.
 
 ![far-end eye at typical, lane bench run of 2026-12-20](doc/eye_typ.png)
 
 Everything not met, and every part not built yet, stands in `signoff/pending` with its
-reason; CI prints that list. A short run proves no low error rate.
+reason; CI prints that list. A short run proves no low error rate, and a rate from the model
+is an estimate with the noise and jitter that it assumes.
+
+## Cost of the benches
+
+CPU minutes of one run of each bench, measured at the corners named.
+
+| Bench | CPU minutes a run |
+|---|---|
+| lane | about 26 at typ (plant and logic 1, lane 24.5, model pulses 1) |
+| cal | 25 at typ, 31 at slow, 37 at hot a sample; stopped at its 60-minute limit at fast |
+| model | 1.3 at typ, 1.6 at slow, 1.4 at hot, 3.8 at fast, 13 at cold |
+| start | 0.9 at typ, 1.0 at slow and hot, 2.4 at fast, 6.7 at cold |
+| devices | 1.7 at typ, 2.2 at slow, 1.9 at hot |
+| logic | 0.3 |
+| return_loss | under 0.1 a corner |
+
+The last whole CI run (2026-12-20, 8 cores) took 58 minutes of wall time; the sign-off run
+used about 360 CPU minutes against the plan's 150.
 
 ## Use
 
@@ -57,12 +77,15 @@ tools, the IHP SG13G2 kit under `$PDK_ROOT`, ngspice 45 with its shared library,
 Icarus Verilog and Python 3.11):
 
 ```
-make lane    # calibrates and runs the whole transistor lane at typical; writes doc/eye_typ.png
-make test    # the unit tests, then signoff run on each configuration in signoff/
+make lane    # the logic on the model's plant, then the whole transistor lane at typical
+make test    # lint and synthesis of the logic, the unit tests, then signoff run on each configuration
 ```
 
-`make lane CORNER=slow` runs another corner; `make cal` and `make devices` run
-those benches alone. `.ci/run` installs what is missing and runs `make test`.
+`make lane CORNER=slow` runs another corner; `make cal`, `make devices` and `make logic` run
+those benches alone, and `make crossed` runs every block's unit bench at the crossed corners
+(outside CI; its results are in the crossed-corners note). `.ci/run` installs what is missing
+and runs `make test`. Verilator, Yosys with its built-in read_slang, Icarus Verilog and ngspice
+come with the machine.
 
 Sign-off uses the `signoff` command, a tool this project needs and does not
 contain. Its last line is the verdict, and only `SIGNOFF PASS` is signed off.
@@ -74,10 +97,11 @@ which CI prints.
 | Folder | Contents |
 |---|---|
 | ip/ | one leaf block a file; `ip/levels/` holds the serialiser, clock tree, driver and lane netlists |
-| benches/ | the lane, model, cal and devices benches, the return-loss deck, and a unit bench for each block in `benches/blocks/` |
+| benches/ | the lane, model, cal, start, devices, logic and crossed-corner benches, the return-loss deck, and a unit bench for each block in `benches/blocks/` |
 | channel/ | the RLGC ladder generator and the ladder it writes |
-| rtl/, tb/ | the serial map, the calibration module and its replay bench |
-| smitx/ | the Python shared by benches and tests: runs, measurements, PRBS7, the calibration replay |
+| model/ | the peak-distortion model, its transistor runs and the plant that the logic calibrates on |
+| rtl/, tb/ | the logic (serialiser, bring-up sequencer, calibration, tracking, registers), its self-checking bench and the calibration replay bench |
+| smitx/ | the Python shared by benches and tests: runs, measurements, PRBS7, the logic's runs in Icarus |
 | signoff/ | the sign-off configuration, the locked limits and the pending list |
 | doc/ | datasheet, block interfaces, design review, design notes and plots |
-| tests/ | unit tests; `cases/` for inputs written here and `fixtures/` for files from elsewhere |
+| tests/ | unit tests; `cases/` for inputs written here, `fixtures/` for files from elsewhere and `faults/` for the planted faults |
