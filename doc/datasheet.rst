@@ -164,30 +164,34 @@ random jitter.
      - typ
      - slow
      - fast
+     - cold
      - hot
    * - timing margin at 1e-12 (limit 0.2 UI)
      - 0.394 UI
      - 0.352 UI
      - 0.441 UI
+     - 0.382 UI
      - 0.411 UI
    * - far-end eye on PRBS7
      - 158.8 mV, 0.689 UI
      - 142.8 mV, 0.671 UI
      - 175.0 mV, 0.706 UI
+     - 150.9 mV, 0.683 UI
      - 167.4 mV, 0.697 UI
    * - worst-case eye
      - 130.0 mV, 0.544 UI
      - 116.0 mV, 0.515 UI
      - 145.4 mV, 0.572 UI
+     - 123.2 mV, 0.532 UI
      - 137.2 mV, 0.552 UI
    * - driver noise at the far end
      - 0.763 mV rms
      - 0.827 mV rms
      - 0.617 mV rms
+     - 0.666 mV rms
      - 0.805 mV rms
 
-At the cold corner the model has no figure, because the driver level's operating point is not
-found there. The model's eye at the lane's codes was 151.2 mV against the lane's 164.5 mV on the
+The model's eye at the lane's codes was 151.2 mV against the lane's 164.5 mV on the
 same bits (8.1%, lane run of 2026-12-20).
 
 .. image:: bathtub_typ.png
@@ -286,8 +290,8 @@ Channel: 14.00 dB of loss at 5 GHz (channel tests, ngspice AC run of the generat
 
 Start-up (start bench, runs of 2026-12-21). After a power-up from zero supplies and the
 reference current's edge, the bias block and the DAC gate lines settle within 1% in 7.4 to 12.9
-ns at every corner. The tails and sinks of the output stage take 20.6 to 54 ns and the peak
-threshold more than 80 ns, against the 20 ns of the plan's Start-up section.
+ns at every corner. The tails and sinks of the output stage take 20.7 to 54 ns and both
+thresholds more than 80 ns, against the 20 ns of the plan's Start-up section.
 
 Supply current of the blocks
 ----------------------------
@@ -327,7 +331,7 @@ Limitations
 -----------
 
 * The driver level's operating point needs dynamic gmin stepping at every code, and at the
-  cold corner it is not found, so that corner has no calibration, model or lane figure. A
+  cold corner the cal bench and the lane find none. A
   calibration sample costs about 25 CPU minutes at typical against the plan's 3, and the lane
   5.65 CPU s a bit against 2.
 * Bias nodes of the output stage and the peak threshold settle in more than the plan's 20 ns.

@@ -188,9 +188,8 @@ reference
   From vbg and the vdd sense line: thrcm is vsense - 0.5 V less one follower Vbe
   at the detector's conduction current, and thrpk is vcm + 0.2 V, both formed
   from a bandgap current in rsil resistors. bleed is the bias of the detectors'
-  discharge sinks. vcm is the cm_detector output. A 10 uA copy flows from thrpk
-  into vcm through the 20 kohm resistor and two bleed-unit sinks take it back, so
-  the net current into vcm stays within -41 to +15 nA over the corners.
+  discharge sinks. vcm is the cm_detector output and is loaded by less than
+  0.1 uA.
 
 peak_detector
   An npn13G2 follower from the pad charges a hold capacitor at out, which a

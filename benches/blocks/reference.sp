@@ -1,16 +1,16 @@
 reference unit bench
 
 * supplies, 1 us ramp from zero
-vvdd vdd 0 dc {vdd} pwl(0 0 1u {vdd})
+vvdd vdd 0 pwl(0 0 1u {vdd})
 vblock vdd vddblock 0
 vsense vdd sense 0
 
 * bandgap, ideal 1.2 V through 10 kohm, ramped with the supply
-vbgsource bgsource 0 dc 1.2 pwl(0 0 1u 1.2)
+vbgsource bgsource 0 pwl(0 0 1u 1.2)
 rbgsource bgsource vbg 10k
 
 * pad common mode at vdd - 0.5 V, 20 mV up at 10 us
-vpadcm padcm 0 dc {vdd-0.5} pwl(0 0 1u {vdd-0.5} 10u {vdd-0.5} 10.001u {vdd-0.48})
+vpadcm padcm 0 pwl(0 0 1u {vdd-0.5} 10u {vdd-0.5} 10.001u {vdd-0.48})
 
 xdut vbg sense vcmpin thrcm thrpk bleed vddblock 0 reference
 
@@ -32,21 +32,16 @@ vunit unit 0 1.3
 xqsunit unit bleed unitemitter 0 npn13G2 Nx=1
 xrunit unitemitter 0 0 rppd w=1u l=76.9u
 
-* threshold lines, the selection switches and wiring
+* threshold loads, 1 uA each until 14 us, then released
+rthrcm thrcm loadcm 1.27meg
+rthrpk thrpk loadpk 1.47meg
+vloadcm loadcm 0 pwl(0 0 14u 0 14.001u 1.27)
+vloadpk loadpk 0 pwl(0 0 14u 0 14.001u 1.47)
 cthrcm thrcm 0 200f
 cthrpk thrpk 0 200f
 
 .control
-
-* operating point with every source at its dc value
-op
-let op_thrcm_mv = v(thrcm)*1e3
-let op_thrpk_error_mv = (v(thrpk) - v(vcm) - 0.2)*1e3
-let op_bleed_mv = v(bleed)*1e3
-let op_vcm_load_na = i(vvcm)*1e9
-print op_thrcm_mv op_thrpk_error_mv op_bleed_mv op_vcm_load_na
-
-tran 1n 14u 0 5n
+tran 1n 18u 0 5n
 
 * settled levels
 meas tran thrcm_level avg v(thrcm) from=9.5u to=10u
@@ -73,20 +68,36 @@ let step_band = abs(v(thrpk) - thrpk_stepped) - 0.1m
 meas tran step_settle when step_band=0 fall=last from=10u to=14u
 meas tran step_peak max v(thrpk) from=10u to=14u
 
+* load release, last entries into a 0.1 mV band
+meas tran thrcm_free avg v(thrcm) from=17.5u to=18u
+meas tran thrpk_free avg v(thrpk) from=17.5u to=18u
+meas tran thrcm_kick max v(thrcm) from=14u to=18u
+meas tran thrpk_kick max v(thrpk) from=14u to=18u
+let cm_free_band = abs(v(thrcm) - thrcm_free) - 0.1m
+let pk_free_band = abs(v(thrpk) - thrpk_free) - 0.1m
+meas tran thrcm_free_settle when cm_free_band=0 fall=last from=14u to=18u
+meas tran thrpk_free_settle when pk_free_band=0 fall=last from=14u to=18u
+
 * device stress over the whole run
 let vce_master = v(xdut.master) - v(xdut.masteremitter)
-let vce_replica = v(xdut.drop) - v(thrcm)
-let vce_replica_sink = v(thrcm) - v(xdut.replicaa)
-let vce_return_sink = v(xdut.returntop) - v(xdut.returna)
+let vce_replica = v(xdut.drop) - v(xdut.replica)
+let vce_replica_sink = v(xdut.replica) - v(xdut.replicaa)
+let vce_step_sink = v(xdut.step) - v(xdut.pksinka)
+let vce_thrcm_sink = v(thrcm) - v(xdut.cmsinka)
 meas tran vce_master_max max vce_master
 meas tran vce_replica_max max vce_replica
 meas tran vce_replica_sink_max max vce_replica_sink
-meas tran vce_return_sink_max max vce_return_sink
-meas tran vce_return_sink_min min vce_return_sink from=9.5u to=10u
-let lv = vector(3)
+meas tran vce_step_sink_max max vce_step_sink
+meas tran vce_thrcm_sink_max max vce_thrcm_sink
+let lv = vector(8)
 let lv[0] = vecmax(abs(v(xdut.sinkbias)))
-let lv[1] = vecmax(abs(v(xdut.coretail)))
-let lv[2] = vecmax(abs(v(xdut.coretail) - v(xdut.sinkbias)))
+let lv[1] = vecmax(abs(v(xdut.tailbias)))
+let lv[2] = vecmax(abs(v(xdut.coretail)))
+let lv[3] = vecmax(abs(v(xdut.cmtail)))
+let lv[4] = vecmax(abs(v(xdut.pktail)))
+let lv[5] = vecmax(abs(v(xdut.coretail) - v(xdut.sinkbias)))
+let lv[6] = vecmax(abs(v(xdut.cmtail) - v(xdut.tailbias)))
+let lv[7] = vecmax(abs(v(xdut.pktail) - v(xdut.tailbias)))
 let lv_peak = vecmax(lv)
 meas tran supply_peak max i(vblock)
 
@@ -108,14 +119,21 @@ let thrcm_startup_ns = thrcm_up*1e9
 let thrpk_startup_ns = thrpk_up*1e9
 let thrpk_settle_ns = (step_settle - 10u)*1e9
 let thrpk_overshoot_mv = (step_peak - thrpk_stepped)*1e3
+let thrcm_load_mv = (thrcm_free - thrcm_level)*1e3
+let thrpk_load_mv = (thrpk_free - thrpk_stepped)*1e3
+let thrcm_kick_mv = (thrcm_kick - thrcm_free)*1e3
+let thrpk_kick_mv = (thrpk_kick - thrpk_free)*1e3
+let thrcm_release_ns = (thrcm_free_settle - 14u)*1e9
+let thrpk_release_ns = (thrpk_free_settle - 14u)*1e9
 let vce_master_mv = vce_master_max*1e3
 let vce_replica_mv = vce_replica_max*1e3
 let vce_replica_sink_mv = vce_replica_sink_max*1e3
-let vce_return_sink_mv = vce_return_sink_max*1e3
-let vce_return_sink_low_mv = vce_return_sink_min*1e3
+let vce_step_sink_mv = vce_step_sink_max*1e3
+let vce_thrcm_sink_mv = vce_thrcm_sink_max*1e3
 let lv_peak_mv = lv_peak*1e3
 print thrcm_error_mv thrcm_error_10ua_mv thrpk_error_mv thrpk_step_error_mv thrcm_mv thrpk_mv vcm_mv
 print bleed_unit_ua vcm_load_na vbg_load_na sense_ua supply_ua supply_peak_ua power_mw
 print thrcm_startup_ns thrpk_startup_ns thrpk_settle_ns thrpk_overshoot_mv
-print vce_master_mv vce_replica_mv vce_replica_sink_mv vce_return_sink_mv vce_return_sink_low_mv lv_peak_mv
+print thrcm_load_mv thrpk_load_mv thrcm_kick_mv thrpk_kick_mv thrcm_release_ns thrpk_release_ns
+print vce_master_mv vce_replica_mv vce_replica_sink_mv vce_step_sink_mv vce_thrcm_sink_mv lv_peak_mv
 .endc

@@ -276,8 +276,10 @@ corner, and the eyes with it.
 At the cold corner a bench run of 2026-12-21 with the bits 4 ns apart and a 10 ns main window
 gave a timing margin of 0.380 UI, a PRBS7 eye of 151.0 mV and 0.685 UI and a worst-case eye of
 122.6 mV and 0.531 UI. It took 789 CPU seconds, because a time point of the pulse run costs about
-0.5 CPU seconds there against 0.05 at typ. Later runs at cold found no operating point (see
-below).
+0.5 CPU seconds there against 0.05 at typ. Runs with a reference without threshold buffers found
+no operating point at cold (see below). With the buffered reference back, the bench at cold gave
+a timing margin of 0.382 UI, a PRBS7 eye of 150.9 mV and 0.683 UI and a worst-case eye of
+123.2 mV and 0.532 UI in 538 CPU seconds (run of 2026-12-21).
 
 Over 80% of the driver noise power lies below 300 MHz, where its density at rxp - rxn is about
 40 nV/sqrt(Hz). The largest contributions in ngspice's noise summary at typ come from the gate
@@ -390,8 +392,8 @@ No operating point at the cold corner
   found its operating point in 146 CPU seconds. A later run, with the output stage back at its
   committed version, stopped the same way. In the note on the driver level's operating point
   the whole level at cold did not finish in 1200 CPU s and finished in 79 s with the bandgap
-  replaced by a source. The bench exits
-  with ngspice's messages and prints no figure.
+  replaced by a source. The same bench with the buffered reference restored found its operating
+  point, so the reference was taken back (reference note).
 
 Tail of one tap under the next tap's pulse
   The first pulse run placed the bits in the order pre, main, post, 3 ns apart. The main tap's

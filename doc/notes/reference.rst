@@ -41,73 +41,13 @@ reference current's edge, long after the pads had settled. Each threshold came f
 buffer whose output pMOS carried 10 uA against two bleed units, with a 3 pF Miller capacitor, so
 it slewed at about 3 V/us.
 
-The thresholds drive nothing but the gates behind the selection switches, so the buffers were
-removed. The replica's emitter now drives thrcm itself. For thrpk, a copy of two bleed units (four
-core units, 10 uA) flows from thrpk through the 20 kohm rsil resistor into vcm, and two bleed units
-take the same current out of vcm again, behind a 40 kohm resistor as in the common-mode detector.
-The detector's follower keeps its own current, and thrpk follows vcm with a time constant of
-20 kohm times the threshold line's capacitance. In the unit bench thrcm lies within 1.4 mV of the
-detector stand-in and thrpk within 0.12 mV of vcm + 0.2 V at all five corners, and the net
-current into vcm is between -41 and +15 nA.
-
-The 0.2 V and 0.5 V drops and the core current now run in 0.5 um rsil resistors, which carry
-about a third of the parasitic capacitance of 1 um ones at the same ratios. In the start bench
-at the slow corner thrcm had still been 30 mV from its operating point 300 ns after the supply
-ramp, following the 50 kohm drop resistor's own capacitance. With the narrow resistors it lies
-within 1% 2 ns after the reference current's edge.
-
-The unit bench now starts with an operating point at the corner's supply, before its 1 us ramp.
-Every corner finds it and the transient's own starting point at zero supply with the kit's
-default options. ngspice needed its default dynamic gmin stepping for at least one of the two at
-every corner, and at the slow corner one of them fell back to true gmin stepping.
-
-.. list-table:: Unit bench at each corner
-   :header-rows: 1
-
-   * - Figure
-     - typ
-     - slow
-     - fast
-     - cold
-     - hot
-   * - thrcm less the detector stand-in (mV)
-     - 0.13
-     - -0.25
-     - 0.31
-     - 1.19
-     - -1.39
-   * - thrpk less vcm less 0.2 V (mV)
-     - 0.01
-     - 0.03
-     - -0.01
-     - 0.11
-     - -0.08
-   * - net current into vcm (nA)
-     - -10
-     - -3
-     - -19
-     - -41
-     - 15
-   * - thrpk within 0.1 mV after a 20 mV step of vcm, 200 fF load (ns)
-     - 35
-     - 52
-     - 23
-     - 31
-     - 40
-   * - master Vce, largest (mV)
-     - 1354
-     - 1218
-     - 1444
-     - 1568
-     - 1103
-   * - return sink Vce in steady state (mV)
-     - 774
-     - 853
-     - 666
-     - 463
-     - 1077
-
-On the 1 us supply ramp the return sinks reach 1.62 to 2.08 V Vce while the bleed line is still
-low and they carry almost no current. The core loop and the bleed line take 130 to 500 ns after
-the end of that ramp to bring both thresholds within 1 mV, so the start bench gives them 300 ns
-after its own 100 ns ramp before the reference current arrives.
+A design without the buffers was tried. The replica's emitter drove thrcm itself, a 10 uA copy
+of two bleed units flowed from thrpk through the 20 kohm rsil resistor into vcm and two bleed units
+took it out again, and the drops ran in 0.5 um rsil resistors. In the unit bench thrcm lay within
+1.4 mV of the detector stand-in and thrpk within 0.12 mV of vcm + 0.2 V at all five corners, and
+in the start bench thrcm settled within 2 ns of the reference current's edge. With it, though,
+the driver level's operating point at the cold corner failed dynamic gmin, true gmin and source
+stepping and the transient start in the model bench's pulse run, which found it in 538 CPU s with
+the buffered reference (model bench at cold, runs of 2026-12-21). The buffered reference was
+therefore kept, so the thresholds' start-up stays slow and the start bench's settling row is not
+met.

@@ -59,6 +59,11 @@ bias-block node's overshoot is printed as a share of its final value.
 Results
 -------
 
+The figures below were taken with a reference whose thresholds had no buffers. That design was
+taken back because the driver level lost its operating point at the cold corner (reference note),
+so the reference's own nodes now settle as the note on the reference describes, and the other
+nodes as below.
+
 Runs of ``python3 benches/start.py --corner C --out DIR`` at each corner, with the codes of the
 plan and the FFE register values. Times are from the reference current's edge. A node still
 outside its band after the run's 80 ns is printed at 80 ns and counted in

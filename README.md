@@ -30,12 +30,12 @@ or from the model, and names the run that made it. The limits are the specificat
 | Far-end eye at the slicer, typical | at least 60 mV and 0.40 UI (on the extracted stage) | 164.9 mV, 0.71 UI | schematic | the same lane run |
 | Energy, typical, both supplies with clock buffers | at most 25 pJ/bit | 23.54 pJ/bit | schematic | the same lane run |
 | Far-end baseline before the first compared bit | within 2 mV | -0.06 mV | schematic | the same lane run |
-| Timing margin at 1e-12 | at least 0.2 UI | 0.394 (typ), 0.352 (slow), 0.441 (fast), 0.411 (hot); no figure at cold (unmet) | model | model bench at each corner, runs of 2026-12-21 |
+| Timing margin at 1e-12 | at least 0.2 UI | 0.394 (typ), 0.352 (slow), 0.441 (fast), 0.382 (cold), 0.411 (hot) | model | model bench at each corner, runs of 2026-12-21 |
 | Model against transistors on the far-end eye | within 20% | 8.1% at typical | model and schematic | model pulses against the lane run of 2026-12-20 |
 | Calibrated swing and common-mode error | 760 to 840 mVppd, within 25 mV | 793.7 mVppd and -0.68 mV (typ, 2026-12-20), 769.5 and -3.93 (slow, 2026-12-21), 791.0 and +2.57 (hot, 2026-12-20); no figure at fast and cold (unmet) | schematic | cal bench at each corner |
 | Calibrated swing and common mode with mismatch, ten samples at typical | 760 to 840 mVppd, within 25 mV | 774.7 and 789.9 mVppd, +16.0 and +8.4 mV in two samples; the other eight stopped on an operating point (unmet) | schematic | cal bench, CI run of 2026-12-20 |
 | Logic bench: failed checks, cases, outputs unknown after reset | 0, at least 3, 0 | 0, 15, 0 | RTL on the model's plant | logic bench, run of 2026-12-21 |
-| Bias settling after the reference current (own row) | at most 20 ns | bias block and DAC lines within 13 ns; output stage tails and sinks 20.6 to 54 ns, peak threshold over 80 ns (unmet) | schematic | start bench at each corner, runs of 2026-12-21 |
+| Bias settling after the reference current (own row) | at most 20 ns | bias block and DAC lines within 13 ns; output stage tails and sinks 20.7 to 54 ns, both thresholds over 80 ns (unmet) | schematic | start bench at each corner, runs of 2026-12-21 |
 | Worst Vce of a bias-fed npn13G2 | at most 1.6 V | 1.464 (typ), 1.479 (slow), 1.570 V (hot); fast and cold do not finish (unmet) | schematic | devices bench, runs of 2026-12-21 |
 | Worst Vce of a signal npn13G2 | at most 2.0 V | 1.695, 1.628, 1.672 V (typ, slow, hot) | schematic | devices bench, runs of 2026-12-21 |
 | Worst collector current per emitter | at most 3 mA | 2.216, 1.647, 2.202 mA (typ, slow, hot) | schematic | devices bench, runs of 2026-12-21 |
@@ -61,7 +61,7 @@ CPU minutes of one run of each bench, measured at the corners named.
 |---|---|
 | lane | about 26 at typ (plant and logic 1, lane 24.5, model pulses 1) |
 | cal | 25 at typ, 31 at slow, 37 at hot a sample; stopped at its 60-minute limit at fast |
-| model | 1.3 at typ, 1.6 at slow, 1.4 at hot, 3.8 at fast, 13 at cold |
+| model | 1.3 at typ, 1.6 at slow, 1.4 at hot, 3.8 at fast, 9.0 at cold |
 | start | 0.9 at typ, 1.0 at slow and hot, 2.4 at fast, 6.7 at cold |
 | devices | 1.7 at typ, 2.2 at slow, 1.9 at hot |
 | logic | 0.3 |
