@@ -128,9 +128,8 @@ Data through the lane (lane bench at typ). The bench fits the model's plant to o
 of the driver level at its corner, runs the logic's bring-up on that plant, and runs the whole
 transistor lane with the codes that the logic locked and the reset FFE weights (pre 1, post 10),
 from an operating point of the whole lane, with 110 bits of pre-roll and 128 compared bits of
-PRBS7 through the project's channel. The figures below are from a run of the lane with codes
-680 and 335 on 2026-12-21, after the clock buffer, retimer, 8:4 stage and 4:1 mux currents were
-cut; the logic on the typical plant locks 687 and 322.
+PRBS7 through the project's channel. The figures below are from the CI run of 2026-12-21, in
+which the logic on the typical plant locked codes 687 and 322.
 
 .. list-table::
    :header-rows: 1
@@ -140,19 +139,22 @@ cut; the logic on the typical plant locks 687 and 322.
    * - errors at the far-end slicer (+/-20 mV band, best phase)
      - 0 of 128
    * - far-end eye height and width
-     - 164.9 mV, 0.71 UI
+     - 166.5 mV, 0.71 UI
    * - energy, both supplies with clock buffers and the launch flip-flops
-     - 23.54 pJ/bit (the limit is 25, the plan's target 14)
+     - 23.53 pJ/bit (the limit is 25, the plan's target 14)
    * - far-end baseline before the first compared bit
      - -0.06 mV
    * - worst tail against its operating point before the first compared bit
-     - 1.07%
+     - 1.09% (pre tap)
+   * - model's eye on the same bits and codes
+     - 152.9 mV, 8.2% below the lane's
    * - cost
-     - 5.65 CPU s a bit for the lane's run
+     - 5.70 CPU s a bit for the lane's run, 27 CPU minutes for the bench
 
 .. image:: eye_typ.png
 
-Model (model bench, plan codes, pre 1, post 10, runs of 2026-12-21). The timing margin is the
+Model (model bench, plan codes, pre 1, post 10; typ, slow, fast and cold from the CI run of
+2026-12-21, hot from a run of the same day with a reference without threshold buffers). The timing margin is the
 whole opening of the 1e-12 contour of the worst-case eye at the +/-20 mV band widened by
 7.03 times the noise (1 mV at the receiver and the driver's own), less 2 x 7.03 x 0.5 ps of
 random jitter.
@@ -191,12 +193,12 @@ random jitter.
      - 0.666 mV rms
      - 0.805 mV rms
 
-The model's eye at the lane's codes was 151.2 mV against the lane's 164.5 mV on the
-same bits (8.1%, lane run of 2026-12-20).
+In the CI run the model bench found no operating point at the hot corner (model note).
 
 .. image:: bathtub_typ.png
 
-Calibration path (cal bench, one sample without mismatch at each corner). The swing is read
+Calibration path (cal bench, one sample without mismatch at each corner, CI run of 2026-12-21).
+The swing is read
 from the pad waveform with the codes that the calibration module picked; the limits are 760 to
 840 mVppd and +/-25 mV.
 
@@ -211,49 +213,35 @@ from the pad waveform with the codes that the calibration module picked; the lim
      - CPU s
      - Run
    * - typ
-     - 793.7
-     - -0.68
-     - 680
-     - 335
-     - 1601
-     - 2026-12-20
-   * - slow
-     - 769.5
-     - -3.93
-     - 635
-     - 150
-     - 1881
-     - 2026-12-21
+     - 820.2
+     - -0.43
+     - 703
+     - 302
+     - 1683
+     - CI
    * - hot
-     - 791.0
-     - +2.57
-     - 636
-     - 268
-     - 2243
-     - 2026-12-20
-   * - fast
-     - no figure: a decision takes 160 to 190 CPU s, past the bench's 60 minutes a sample
+     - 830.4
+     - +2.63
      -
      -
-     -
-     -
-     -
-   * - cold
-     - no figure: the driver level's operating point is not found
+     - 2438
+     - CI
+   * - slow, fast, cold
+     - no figure: a decision's operating point failed every stepping method, also in a new
+       process
      -
      -
      -
      -
      -
 
-With the kit's mismatch (ten samples at typical, CI run of 2026-12-20), samples 7 and 9
-trained 774.7 and 789.9 mVppd with common-mode errors of +16.0 and +8.4 mV, and the other
-eight stopped after 0 to 12 decisions on an operating point that ngspice did not find.
+With the kit's mismatch (ten samples at typical, CI run of 2026-12-21), at least eight samples
+stopped on an operating point that ngspice did not find.
 
 The logic's bring-up on the plan's plant at each corner (logic bench) ends within 0.3 mV of the
 common-mode target and between 799.5 and 800.3 mVppd.
 
-Device voltages in DC (devices bench, runs of 2026-12-21), over the driver level at both ends
+Device voltages in DC (devices bench, CI run of 2026-12-21), over the driver level at both ends
 of the calibration range with data one and zero, in burst idle, and every block's unit bench:
 
 .. list-table::
@@ -261,28 +249,28 @@ of the calibration range with data one and zero, in burst idle, and every block'
 
    * - Figure (limit)
      - typ
-     - slow
+     - fast
      - hot
    * - worst Vce of a bias-fed npn13G2 (1.6 V)
      - 1.464 V
-     - 1.479 V
+     - 1.524 V
      - 1.570 V
    * - worst Vce of a signal npn13G2 (2.0 V)
      - 1.695 V
-     - 1.628 V
-     - 1.672 V
+     - 1.853 V
+     - 1.671 V
    * - largest collector current per emitter (3 mA)
      - 2.216 mA
-     - 1.647 mA
+     - 2.965 mA
      - 2.202 mA
    * - largest voltage across an sg13_lv device (1.32 V)
      - 1.20 V
-     - 1.14 V
+     - 1.26 V
      - 1.26 V
 
-At the fast and cold corners the bench's burst-idle operating point does not finish.
+At the slow and cold corners the bench did not finish within its 10 minutes.
 
-Output stage with pads (return_loss deck, CI run of 2026-12-20): sdd22 at most -14.37 dB at
+Output stage with pads (return_loss deck, CI run of 2026-12-21): sdd22 at most -14.37 dB at
 typical and -11.49 dB at the worst corner (slow); the lane's own load on each pad 128.8 fF at
 typical and 135.2 fF at the worst corner (cold).
 
