@@ -30,8 +30,9 @@ def model_figures(corner, folder, codes, plot=None):
     start = cpu_seconds()
     folder = spice.prepare(folder)
     loss = runs.channel_loss(folder)
-    pulses = runs.tap_pulses(corner, folder, codes)
-    driver_noise = runs.noise_run(corner, folder, codes)
+    level = runs.Start(corner, folder, codes)
+    pulses = runs.tap_pulses(corner, folder, codes, start=level)
+    driver_noise = level.run(lambda nodesets: runs.noise_run(corner, folder, codes, nodesets))
     noise = math.hypot(eye.RECEIVER_NOISE, driver_noise)
     _, _, pre, post = codes
     ui = pulses.ui

@@ -26,6 +26,8 @@ MAX_STEP = 20e-12
 NOISE_BAND = (1e6, 20e9)
 NOISE_POINTS = 10
 
+START_FAILED = re.compile(r"operating point could not be simulated|transient op failed|op simulation\(s\) aborted", re.I)
+
 # ngspice reports these and goes on with the next command, so a later print can show stale values
 FAILED = re.compile(r"simulation\(s\) aborted|interrupted due to error|operating point could not be simulated|"
                     r"no such vector", re.I)
@@ -74,7 +76,39 @@ def run(deck, folder, name):
     return log
 
 
-def driver_bench(corner, codes, times=None, ac=None, far_end=None):
+def level_start(corner, folder, codes):
+    """Nodesets from the driver level's own operating point with every tap at rest."""
+    vdd, vddl = bench.conditions(corner)
+    taps = {f"{tap}{side}": vdd - LOW if side == "p" else vdd for tap in TAPS for side in "pn"}
+    body = lanedeck.driver_body(vdd, vddl, measured_codes(codes), taps)
+    nodes, _ = lanedeck.operating_point(corner, folder, "driver_op", body)
+    return lanedeck.nodeset_lines(nodes, prefix="")
+
+
+class Start:
+    """How the runs with the channel and far end find their operating point.
+
+    A run starts from ngspice's own start. Where that operating point fails, the run goes again
+    from nodesets of the driver level's own operating point, and so do the runs after it. At the
+    hot corner the pulse run failed every stepping method from its own start and ran through
+    from the nodesets; at the cold corner the level's own point took longer than the pulse run's."""
+
+    def __init__(self, corner, folder, codes):
+        self.corner, self.folder, self.codes = corner, folder, codes
+        self.nodesets = None
+
+    def run(self, attempt):
+        if self.nodesets is None:
+            try:
+                return attempt("")
+            except spice.SimulationError as exc:
+                if not START_FAILED.search(str(exc)):
+                    raise
+            self.nodesets = level_start(self.corner, self.folder, self.codes)
+        return attempt(self.nodesets)
+
+
+def driver_bench(corner, codes, times=None, ac=None, far_end=None, start=""):
     vdd, vddl = bench.conditions(corner)
     return "\n".join([
         lanedeck.channel_text(),
@@ -88,10 +122,11 @@ def driver_bench(corner, codes, times=None, ac=None, far_end=None):
         "+ " + " ".join(f"sink{k}" for k in range(10)),
         "+ pre0 pre1 pre2 post0 post1 post2 post3 sel0 sel1 swap cmpclk cmpout padp padn vtail vdd vddl 0 driver",
         far_end or bench.far_end(vdd, precharged=False),
+        start,
     ])
 
 
-def pulse_run(corner, folder, codes, max_step=MAX_STEP):
+def pulse_run(corner, folder, codes, max_step=MAX_STEP, start=""):
     """The far-end and pad waveforms of one run with an isolated bit on each tap in turn."""
     times = bit_times()
     stop = times["main"] + MAIN_WINDOW
@@ -103,7 +138,7 @@ def pulse_run(corner, folder, codes, max_step=MAX_STEP):
         "write pulses.raw",
         ".endc",
     ])
-    body = driver_bench(corner, measured_codes(codes), times) + "\n" + control
+    body = driver_bench(corner, measured_codes(codes), times, start=start) + "\n" + control
     run(spice.wrap(body, corner, title=f"smitx tap pulses at {corner}"), folder, "pulses")
     data = raw.read(folder / "pulses.raw")
     for name in ("time", "v(rxp)", "v(rxn)", "v(padp)", "v(padn)"):
@@ -115,7 +150,7 @@ def pulse_run(corner, folder, codes, max_step=MAX_STEP):
     return t, data["v(rxp)"] - data["v(rxn)"], data["v(padp)"] - data["v(padn)"], times, stop
 
 
-def noise_run(corner, folder, codes):
+def noise_run(corner, folder, codes, start=""):
     """Integrated differential noise at the receiver pads (V rms) from a .noise run of the driver
     level with static data, over NOISE_BAND."""
     low, high = NOISE_BAND
@@ -125,7 +160,7 @@ def noise_run(corner, folder, codes):
         "print onoise_total",
         ".endc",
     ])
-    body = driver_bench(corner, measured_codes(codes), ac="mainp") + "\n" + control
+    body = driver_bench(corner, measured_codes(codes), ac="mainp", start=start) + "\n" + control
     log = run(spice.wrap(body, corner, title=f"smitx far-end noise at {corner}"), folder, "noise")
     found = spice.figures(log)
     if not found.get("onoise_total", 0) > 0:
@@ -157,9 +192,10 @@ def channel_loss(folder, frequency=5e9):
     return found["loss_db"]
 
 
-def tap_pulses(corner, folder, codes, max_step=MAX_STEP):
+def tap_pulses(corner, folder, codes, max_step=MAX_STEP, start=None):
     """Unit pulses of the three taps at a corner and (modulation, sink, pre, post) codes."""
     folder = spice.prepare(folder)
-    t, far, near, times, stop = pulse_run(corner, folder, codes, max_step)
+    start = start or Start(corner, folder, codes)
+    t, far, near, times, stop = start.run(lambda nodesets: pulse_run(corner, folder, codes, max_step, nodesets))
     modulation, sink, pre, post = measured_codes(codes)
     return unit_pulses(t, far, near, times, stop, units((modulation, sink, pre, post)), bench.UI)

@@ -127,3 +127,39 @@ def test_messages_after_which_ngspice_goes_on_count_as_failures():
         assert runs.FAILED.search(line), line
     for line in ("Note: Starting dynamic gmin stepping", "Warning: Dynamic gmin stepping failed"):
         assert not runs.FAILED.search(line), line
+
+
+def test_the_runs_start_from_the_levels_nodesets():
+    start = ".nodeset v(xdriver.vtail)=0.912"
+    text = runs.driver_bench("typ", (700, 300, 1, 10), runs.bit_times(), start=start)
+    assert text.rstrip().endswith(start)
+    assert ".nodeset" not in runs.driver_bench("typ", (700, 300, 1, 10), runs.bit_times())
+
+
+def test_a_failed_start_goes_again_from_the_levels_nodesets(monkeypatch):
+    found = []
+    monkeypatch.setattr(runs, "level_start", lambda corner, folder, codes: found.append(corner) or "NODESETS")
+    tried = []
+
+    def attempt(nodesets):
+        tried.append(nodesets)
+        if not nodesets:
+            raise runs.spice.SimulationError("pulses.sp: Error: The operating point could not be simulated successfully.")
+        return "ran"
+
+    start = runs.Start("hot", "folder", (700, 300, 1, 10))
+    assert start.run(attempt) == "ran"
+    assert start.run(attempt) == "ran"
+    assert tried == ["", "NODESETS", "NODESETS"]
+    assert found == ["hot"]
+
+
+def test_a_run_that_fails_otherwise_is_not_tried_again(monkeypatch):
+    monkeypatch.setattr(runs, "level_start", lambda *args: pytest.fail("no nodesets expected"))
+
+    def attempt(nodesets):
+        raise runs.spice.SimulationError("the pulse run wrote no v(rxp)")
+
+    with pytest.raises(runs.spice.SimulationError, match="wrote no"):
+        runs.Start("typ", "folder", (700, 300, 1, 10)).run(attempt)
+    assert runs.Start("typ", "folder", (700, 300, 1, 10)).run(lambda nodesets: nodesets) == ""

@@ -86,6 +86,50 @@ predriver, tap_bias, cm_detector, sense_select and comparator). The comparator's
 npn13G2, does not converge directly in 2000 iterations at the cold corner and does at typ. Its
 output latch holds in reset with both drivers off and only the weak keepers on out and outb.
 
+Where the NaN comes from
+------------------------
+
+The kit's PSP103 model is compiled from Verilog-A with no voltage limiting, so ngspice's first
+Newton step from its zero start is taken on the MOS devices' linearisation at zero bias. A node
+that only MOS channels hold, and into which a current is driven, then lands at roughly the
+current over a picoamp conductance. A single sg13_lv_nmos diode fed by 100 uA needs 62 iterations
+at typ, and with 1 mA it falls back to gmin stepping. The npn13G2 model evaluates its
+self-heating from the same solution and reports the NaN.
+
+Runs of 2026-12-21 at typ on the current DAC alone, with every code bit high:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Part of the DAC
+     - Result
+   * - gate and cascode lines (the three npn13G2 and two diodes)
+     - direct
+   * - level shifters and predecode alone, no npn13G2
+     - direct
+   * - level shifters, predecode and segment decode, no npn13G2
+     - direct, 94 of ngspice's 100 iterations
+   * - the same with one npn13G2 whose collector is on vdd
+     - NaN, dynamic gmin
+   * - the same with an npn13G2 that does not touch vdd
+     - direct
+
+The npn13G2 shares no node with the decode logic but vdd, which a source holds, so the NaN
+arrives through the rounding of the linear solve while the logic's nodes sit at extreme values.
+The CMOS logic of the DAC, the comparator's latch and the TSPC stages all need many iterations
+for this reason, and any npn13G2 on the same supply can turn that into a NaN.
+
+Nodesets help only when they are close. The driver level's operating point at typ, started from
+nodesets of its own solution, converged directly in 4.5 CPU s against 11.5 s from zero. Started
+from the typical solution, the slow corner failed every stepping method (722 s, where it needs
+18 s from zero), hot took 92 s and cold failed after 524 s. With the cold corner's models and
+supply, the point was found at -10 C in 114 s and failed at 27 C after 686 s, so whether a
+corner converges is close to chance and no small change of the circuit was found to fix it.
+
+The model bench's runs (driver level, channel and far end) therefore start from nodesets of the
+driver level's own operating point with every tap at rest. At the hot corner the pulse run
+failed every stepping method without them and ran through with them (151 CPU s).
+
 Failures met
 ------------
 

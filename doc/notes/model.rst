@@ -384,6 +384,17 @@ state, and jitter is the specification's random jitter alone.
 Failures met
 ------------
 
+No operating point at the hot corner
+  With the buffered reference, the CI run of 2026-12-21 stopped at the hot corner on the pulse
+  run's operating point (every stepping method failed, with trouble at the pre predriver's gain
+  pair). A run that fails its own start now goes again from nodesets of the driver level's own
+  operating point with every tap at rest, and the noise run after it starts from them too. The
+  bench at hot then gave 0.411 UI, the figures of the hot column above, in 413 CPU seconds, of
+  which the failed first start took about 130 (run of 2026-12-21, after the change). At cold the
+  level's own point takes longer than the pulse run's (over 12 CPU minutes before it was stopped),
+  so the nodesets are used only where the run's own start fails. The bench at cold gave the same
+  0.382 UI in 564 CPU seconds.
+
 No operating point at the cold corner
   After the reference changed on 2026-12-21 (its threshold buffers removed and its rsil resistors
   narrowed), bench runs at cold stopped at the pulse run's operating point: dynamic gmin
