@@ -153,8 +153,9 @@ which the logic on the typical plant locked codes 687 and 322.
 
 .. image:: eye_typ.png
 
-Model (model bench, plan codes, pre 1, post 10; typ, slow, fast and cold from the CI run of
-2026-12-21, hot from a run of the same day with a reference without threshold buffers). The timing margin is the
+Model (model bench, plan codes, pre 1, post 10; typ, slow and fast from the CI run of 2026-12-21,
+cold and hot from runs of the same day in which the pulse run at hot started again from the
+driver level's own operating point). The timing margin is the
 whole opening of the 1e-12 contour of the worst-case eye at the +/-20 mV band widened by
 7.03 times the noise (1 mV at the receiver and the driver's own), less 2 x 7.03 x 0.5 ps of
 random jitter.
@@ -193,7 +194,9 @@ random jitter.
      - 0.666 mV rms
      - 0.805 mV rms
 
-In the CI run the model bench found no operating point at the hot corner (model note).
+In the CI run of 2026-12-21 the model bench found no operating point at the hot corner. Its runs
+now go again from nodesets of the driver level's own operating point where their own start fails
+(model note), and the hot column comes from such a run.
 
 .. image:: bathtub_typ.png
 

@@ -13,8 +13,8 @@ cfn ckfn gnd 10f $ estimate, clock route to six pairs
 * the idle node a few Vt from the running one. The idle devices then keep 0.4 V
 * Vce at the hot corner, and the node dumps little charge into the outputs at
 * the next edge. The loads of each latch hang from a shift resistor, 70 mV in
-* the first rank and 95 mV in the last, so that no device sees its base more
-* than about 0.2 V above its collector.
+* the masters and 95 mV in the rest, so that no device sees its base more than
+* about 0.2 V above its collector.
 
 * master a, transparent while ck high
 xrmac vdd mac gnd rppd w=1u l=1.11u $ 70 mV shift at 0.2 mA
@@ -71,9 +71,11 @@ cmbp mbp gnd 4f $ estimate, route to slave b
 cmbn mbn gnd 4f $ estimate, route to slave b
 
 * slave b, transparent while ck low
-xrsbc vdd sbc gnd rppd w=1u l=1.11u $ 70 mV shift at 0.2 mA
-xrsbp sbc sbp gnd rppd w=1u l=2.19u $ 120 mV swing
-xrsbn sbc sbn gnd rppd w=1u l=2.19u $ 120 mV swing
+* Slave b holds while master b tracks, so its idle pair steers the bleed against the held bit.
+* With 120 mV it stopped regenerating at ss devices with bcs loads and 105 C and held 45 mV.
+xrsbc vdd sbc gnd rppd w=1u l=1.65u $ 95 mV shift at 0.2 mA
+xrsbp sbc sbp gnd rppd w=1u l=2.84u $ 150 mV swing, holds against the bleed
+xrsbn sbc sbn gnd rppd w=1u l=2.84u $ 150 mV swing, holds against the bleed
 xqsb1 sbn mbp sbt gnd npn13G2 Nx=1 $ 0.2 mA, smallest device
 xqsb2 sbp mbn sbt gnd npn13G2 Nx=1 $ 0.2 mA, smallest device
 xqsb3 sbn sbp sbh gnd npn13G2 Nx=1 $ 0.2 mA, smallest device

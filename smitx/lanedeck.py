@@ -418,15 +418,21 @@ def ser_clock_edges(corner, folder, states, cell):
     clock_states = {name: value for name, value in states.items()
                     if name.startswith("xclocks.") or name in nets.values()}
     stop = CLOCK_START + 2.5 * bench.SER_PERIOD
+
+    # steps of at most a fifth of the 25 ps clock edge: at 105 C a 6 to 12 ps step across an edge
+    # drove an npn13G2 thermal node into the model's NaN, and no shorter step recovered from it
     body = "\n".join([
         bench.supplies(), bench.clocks(vdd, start=CLOCK_START), f"vtail vtail 0 {states['vtail']:.6f}",
         instance_line("xclocks", "clock_tree", ["0" if net == "gnd" else net for net in nets.values()]),
         f"cpins clk_ser 0 {bench.LAUNCH_COUNT * cell['clock_load']:.4g}",
         nodeset_lines(clock_states, prefix=""),
-        ".save v(clk_ser)", ".control", "set filetype=binary", f"tran 1p {stop:.4g} 0 10p",
+        ".save v(clk_ser)", ".control", "set filetype=binary", f"tran 1p {stop:.4g} 0 5p",
         "write clock.raw", ".endc"])
     spice.run(deck(f"smitx clock tree at {corner}", corner, body), folder, name="clock")
     data = raw.read(folder / "clock.raw")
+    missing = [name for name in ("time", "v(clk_ser)") if name not in data]
+    if missing:
+        raise spice.SimulationError(f"the clock tree run wrote no {missing[0]} to {folder / 'clock.raw'}")
     rises = bench.crossings(data["time"], data["v(clk_ser)"], vddl / 2, True)
     falls = bench.crossings(data["time"], data["v(clk_ser)"], vddl / 2, False)
     if len(rises) < 2 or abs(rises[1] - rises[0] - bench.SER_PERIOD) > 0.05 * bench.SER_PERIOD:

@@ -42,3 +42,69 @@ dip grew. The glitch grew from 7.0 to 7.5% at the typical corner and from 7.4% (
 11.4% (35 mV) at the cold corner, its largest over the five corners, which is inside the 15% band.
 The clock-to-q delay grew by 4 ps at the typical corner, the sampling window moved 5 to 6 ps later,
 and its width is 3 to 8 ps over the corners.
+
+Slave b hold
+------------
+
+At the crossing of slow devices with fast passives (ss, HBT wcs, bcs resistors, 2.375 V,
+105 C) the unit bench found 7 wrong bits, all on the b input. Slave b had the masters' 120 mV
+swing at 0.2 mA. It holds while master b is transparent, so when the next b bit differs, its
+idle pair steers the bleed against the held bit. At that crossing the held level fell to about
+45 mV, because the latch no longer regenerated, and delay latch b passed the wrong bit at
+the next edge. Slave a holds in the same phase against master a, but with 150 mV at 0.3 mA it
+kept 110 mV.
+
+Slave b now swings 150 mV from its 0.2 mA, with a 95 mV shift like the other latches that
+swing 150 mV, and the cell's current is unchanged. At that crossing it now holds about 100 mV
+against the tracking master. Raising slave b to 0.3 mA with slave a's loads mended it too, for
+0.1 mA more.
+
+The unit bench before and after the change of slave b, each corner run as
+``build/venv/bin/python -m smitx.spice benches/blocks/cml_mux2.sp --corner CORNER`` (cold through
+``benches/crossed.py``, which writes the same header). None of the runs has a wrong bit.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Swing (mV)
+     - Eye (mV)
+     - Glitch (%)
+     - Current (mA)
+     - Setup, hold (ps)
+     - Smallest Vce (V)
+   * - typ
+     - 305.8, 305.8
+     - 289.2, 288.5
+     - 7.48, 7.44
+     - 2.271, 2.271
+     - -10 and 15, unchanged
+     - 0.525, 0.525
+   * - slow
+     - 303.9, 303.7
+     - 265.9, 264.6
+     - 9.11, 8.71
+     - 2.182, 2.182
+     - -21 and 29, -21 and 30
+     - 0.442, 0.440
+   * - fast
+     - 298.8, 298.8
+     - 290.7, 290.4
+     - 6.98, 6.97
+     - 2.388, 2.388
+     - -4 and 7, -4 and 8
+     - 0.590, 0.590
+   * - hot
+     - 282.2, 282.0
+     - 260.0, 258.7
+     - 5.59, 5.57
+     - 2.484, 2.484
+     - -14 and 22, -14 and 23
+     - 0.445, 0.445
+   * - cold
+     - 312.6, 312.6
+     - 298.8, 298.7
+     - 11.35, 11.27
+     - 2.041, 2.041
+     - -9 and 14, unchanged
+     - 0.591, 0.591

@@ -28,3 +28,45 @@ on the held state sits at least two inverters after the latch. The unit bench no
 finds the two trip points 2.6 uV apart at both common modes at the typical and
 slow corners, within one step of its 4.2 uV ramp. The extra inverter added about
 30 ps to the slow-corner delay.
+
+Decision time at the cold corner
+--------------------------------
+
+The unit bench makes 16 wrong decisions at the cold corner, all in the +/-0.2 mV
+windows at 0.5 V common mode. It reads each decision 1 ns after the clock edge,
+and the cell takes 1332 ps there (728 ps at 0.85 V common mode). The decisions
+are right, only late. This is not mended.
+
+The latch is a pair of cross-coupled inverters, and at the cold corner vddl
+(1.14 V) is about Vtn + |Vtp|. In a short run at 0.5 V common mode with +/-0.2 mV
+at the input, fallp reached 0.6 V after 550 ps and the heads turned on. Both latch
+nodes then rose together to about 0.55 V, where every latch device sits at its
+threshold, and parted from there with a time constant near 100 ps, 350 ps in
+all. At 0.85 V common mode the first stage falls in 150 ps, but the latch waits at
+the same level for 500 ps. Input devices of 16 um brought the delay at 0.5 V
+common mode to 1109 ps. Other widths of the heads and the latch pairs gave 1346
+to 1516 ps.
+
+A cell was tried in which the latch regenerates through its nMOS pair alone, fed
+by pMOS loads that are fully on, with nMOS devices on fallp and falln holding the
+latch low until the first stage releases it. The loads sat on a switch driven by
+clkb and the first stage on the next inverter, and each load was turned off from
+the far side by an inverter of its own. Its unit bench gave no wrong decision and
+2.6 uV of hysteresis at cold, typ and slow, and 784 and 594 ps at cold (485 and
+453 ps at typ), at about twice the supply current (31 uA against 16 uA). In the
+cal bench at typ, however, it decided 1 with its inputs 5.3 mV apart the other
+way, on the second clock edge of a common-mode decision (modulation 711, sink
+320), and the calibrated common mode came out 11.6 mV low. The present cell
+decides 0 at the same codes. The likely cause is that the latch waits for the first stage only through the hold
+devices, and at a common mode near 0.6 V the first stage falls within about
+100 ps, so the latch parts from a difference of a few mV in which the state of
+the last decision can take part. That cell was not kept.
+
+Operating point
+---------------
+
+With the clock low, the cell alone reaches its operating point only through
+dynamic gmin stepping at the cold corner, and directly at the other corners. Out
+and outb are held by the keepers alone in the low phase, and in the cal bench the
+point leaves them half way between their states. In the tried cell the point needed gmin
+stepping at every corner, with the keepers removed as well.

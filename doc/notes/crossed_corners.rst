@@ -75,3 +75,45 @@ their results are not recorded here. The figures that are out of place:
      - 178 mV at the slow corner; no wrong bit
 
 These stay open in the pending list until each block is mended or the case is kept as a row.
+
+cml_mux2 and the comparator after that run
+------------------------------------------
+
+Slave b of cml_mux2 lost its held bit at slow_devices_fast_passives (see the cml_mux2 notes),
+and it now swings 150 mV from the same current. Its unit bench was rerun at the four crossings
+with ``benches/crossed.py --jobs 1``. At cold, fast_hot_low and fast_devices_slow_passives the
+swing, eye, current, Vce and timing stayed within 1% or 1 ps of the run above, and the glitch
+fell a little at each (11.4 to 11.3%, 8.0 to 7.5% and 7.6 to 7.4%).
+
+.. list-table::
+   :header-rows: 1
+
+   * - cml_mux2 at slow_devices_fast_passives
+     - Before
+     - After
+   * - wrong bits
+     - 7
+     - 0
+   * - swing, mean (mV)
+     - 191
+     - 245
+   * - eye (mV)
+     - -277
+     - 214
+   * - glitch (%)
+     - 34.4
+     - 9.1
+   * - current (mA)
+     - 2.26
+     - 2.26
+   * - setup, hold (ps)
+     - -56, no pass
+     - -56, no pass
+
+The setup and hold search still finds no passing point on the hold side at this crossing. A
+run with the search stepping outward from 40 ps up to 200 ps after the edge found none either,
+while the main run, with the data changing midway between edges, has no wrong bit. So the figure
+is left open here rather than read as a margin.
+
+The comparator is unchanged, and its 16 late decisions at the cold corner stay open. The cause
+and a cell that was tried and not kept are in the comparator notes.

@@ -126,9 +126,15 @@ from the typical solution, the slow corner failed every stepping method (722 s, 
 supply, the point was found at -10 C in 114 s and failed at 27 C after 686 s, so whether a
 corner converges is close to chance and no small change of the circuit was found to fix it.
 
-The model bench's runs (driver level, channel and far end) therefore start from nodesets of the
-driver level's own operating point with every tap at rest. At the hot corner the pulse run
-failed every stepping method without them and ran through with them (151 CPU s).
+The model bench's runs (driver level, channel and far end) go again from nodesets of the driver
+level's own operating point with every tap at rest where their own start fails. At the hot corner
+the pulse run failed every stepping method from its own start and ran through from them.
+
+The same route did not help the cal bench. At the slow corner the swing decision with the pairs
+swapped at modulation 768 and sink 320 failed every stepping method in a new process on its own.
+The driver level alone (no far end) at that state was found by dynamic gmin stepping, and a new
+process started from its nodesets failed every stepping method as well (runs of 2026-12-21), so
+the cal bench keeps its restart without nodesets.
 
 Failures met
 ------------

@@ -81,11 +81,12 @@ temperature limiting function received NaN": five lanes at an npn13G2 follower o
 lanes had clocks without breakpoints and stopped between 80 and 132 ps, the fifth had
 ``chgtol=1e-13``, and the clock-tree run allowed 50 ps steps. The same decks with the pulse
 clocks, the default tolerances or steps of at most 10 ps ran through. The cause inside the model
-was not found.
+is in the clock tree note: the self-heating model gives NaN once an iteration drives a device's
+thermal node roughly 450 K above ambient, and ngspice replaces such a NaN only once a process.
 
 Fix: the lane bench keeps the pulse clocks, whose breakpoints shorten the step at every clock
 edge, and ngspice's default tolerances; its run of the clock tree alone, which times the launch
-data, takes steps of at most 10 ps.
+data, takes steps of at most 5 ps (10 ps stopped at the slow and hot corners, clock tree note).
 
 Slow comparator inputs
 ----------------------

@@ -198,3 +198,10 @@ modulation 683 and sink 256, failed every stepping method (75 CPU s) where the s
 bleeds found it in 24 CPU s. The bleeds are back. A zero-unit tap's emitter can only be held by a
 current through its pair, so removing them needs a change in how a tap at zero units is turned
 off, which has not been designed.
+
+Start-up trial. A sink feed in 5 um by 0.5 um units brought the sink's base line within 1% at
+13.2 ns instead of 18.9 ns at typ, and the sink current at slow within 30.9 ns instead of 54.2 ns,
+and eight load emitters on the pre helper went with it. The revision was taken back because the
+start bench's power-up at the fast corner stopped with a time step too small (start note). The
+degeneration nodes read the trapezoidal rule's alternation at the start bench's 1 ns steps,
+which is described in the start note.

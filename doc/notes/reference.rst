@@ -51,3 +51,17 @@ stepping and the transient start in the model bench's pulse run, which found it 
 the buffered reference (model bench at cold, runs of 2026-12-21). The buffered reference was
 therefore kept, so the thresholds' start-up stays slow and the start bench's settling row is not
 met.
+
+Unbuffered thresholds tried again
+---------------------------------
+
+With the buffers the start bench's thresholds do not settle. In a power-up at typ thrcm was
+34 mV below its operating point when the reference current arrived and then fell to 0.82 V
+while the first stage slewed its 3 pF Miller capacitor, and neither threshold was within 1% 80 ns
+after the edge at typ or slow. The unbuffered thresholds were tried once more with other
+start-up changes (start note): thrcm settled within 2 ns at typ and hot, the driver level's
+operating point with every tap at rest was found at hot (31 CPU s) and cold, and the model bench
+gave 0.409 UI at hot. The start bench's power-up at the fast corner stopped with a time step too
+small in that revision, so it was taken back with the rest. A cascode under the thrpk copy
+(gate on thrcm) removed the copy's kick of the core's gate line as thrpk falls in a run at typ,
+but with it the start bench's slow-corner operating point was not found.

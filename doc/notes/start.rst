@@ -161,6 +161,91 @@ the bias block overshoots by more than 0.1%. The row fails at every corner on no
 * The sink feed in the output stage is slewed by the bias DAC's current, only 6 uA at the slow
   corner (code 78), so ibsink takes 37 ns there.
 
+Faster bias tried and taken back
+--------------------------------
+
+One revision tried the reference without its threshold buffers (as in the revision before the
+present one), tap_bias transmission gates 1 um wide, the output stage's sink feed in 5 um by
+0.5 um units and its pre helper with eight load emitters, first with a 0.25 pF midpoint in the
+common-mode detector and then with its 2 pF. Runs on those blocks, each
+``build/venv/bin/python benches/start.py --corner C --out DIR``:
+
+.. list-table:: Settling within 1% (ns)
+   :header-rows: 1
+
+   * - Corner, midpoint
+     - thrcm
+     - thrpk
+     - main tail
+     - pre tail
+     - sink
+     - CPU s
+   * - typ, 0.25 pF
+     - 0
+     - 40.9
+     - 21.0
+     - 30.9
+     - 30.0
+     - 48.0
+   * - slow, 0.25 pF
+     - 34.8
+     - 53.3
+     - 26.6
+     - 30.8
+     - 30.9
+     - 64.2
+   * - hot, 0.25 pF
+     - 0
+     - 42.2
+     - 20.5
+     - 24.8
+     - 21.4
+     - 61.1
+   * - typ, 2 pF
+     - 0
+     - beyond 80
+     - 21.0
+     - 30.9
+     - 30.0
+     - 48.1
+   * - slow, 2 pF
+     - 1.9
+     - beyond 80
+     - 26.6
+     - 30.8
+     - 30.9
+     - 67.9
+   * - hot, 2 pF
+     - 0
+     - 69.8
+     - 20.5
+     - 24.8
+     - 21.4
+     - 60.8
+
+At the fast corner with the 2 pF midpoint the power-up stopped 5 ns after the reference
+current's edge with a time step too small at the main predriver's follower (287.7 CPU s), where
+the same bench on the committed blocks ran through (bias_settle_ns 80, 196.8 CPU s). With the
+0.25 pF midpoint the cal bench at typ ended 11.7 mV below the common-mode target (swing
+829 mVppd), while the lane bench at typ gave no errors in 128 bits and a 166.7 mV eye, and the
+model bench gave 0.393 UI of timing margin at typ and 0.409 UI at hot. Neither failure was traced
+to one change, and the revision was taken back.
+
+Three findings from these runs hold for the committed blocks too:
+
+* thrpk follows vcm, which follows the pads through the detector's 22 ns midpoint after they
+  fall by about 0.5 V at the tails' start. With 0.25 pF, vcm fell at about 30 mV/ns, as fast as
+  the detector's two bleed units pull it, and thrpk trailed it through its 20 kohm resistor.
+* The tails' and sinks' degeneration nodes are stiff (a few ohms against a few hundred fF), and
+  at the bench's 1 ns steps the trapezoidal rule leaves an alternation on them from step to step.
+  At typ it was 1.8% of the sinks' 52 mV and 0.9% of the pre tail's 14 mV 20 to 40 ns after the
+  edge, while the base lines moved by less than 0.2%. In one variant the same deck gave the pre
+  tail 31.4 ns with 1 ns steps and 17.9 ns with 50 ps steps.
+* Shorter tap_bias units (8 um or 4 um by 0.5 um), a split with eight diode units and outputs of
+  four times the input, a cascode under the thrpk copy, and a detector and replica at four bleed
+  units each left the slow corner's operating point unfound within 150 s, where it takes 23 to
+  28 CPU s. Whether the level converges is close to chance (driver level note).
+
 Cost
 ----
 

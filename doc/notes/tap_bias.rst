@@ -109,3 +109,11 @@ shifters pull down fast and pull up slowly and a group had both gates off for ab
 nanosecond. The make-before-break drive described above fixed it. The code inverters are hv
 devices on vddl, because a fast code edge kicked an lv inverter's output to 1.30 V at the fast
 corner.
+
+The in node carries the gates of 96 units (the diode, the outputs and the output stage's keeper
+feed), which the modulation DAC slews down at power-up, so ibkeep took 15.9 ns at typ and sets
+the main and post tails' start. Units of 8 um or 4 um by 0.5 um, and a split with eight diode
+units and outputs four times the input, were tried for it, and each left the start bench's
+slow-corner operating point unfound beside the other start-up changes (start note). With gates
+of 1 um width and the output stage's pre helper at eight load emitters, the pre tail's base line
+settled at 21.4 ns instead of 24.3 ns at typ, but that revision was taken back as a whole.

@@ -30,9 +30,9 @@ or from the model, and names the run that made it. The limits are the specificat
 | Far-end eye at the slicer, typical | at least 60 mV and 0.40 UI (on the extracted stage) | 166.5 mV, 0.71 UI | schematic | the same lane run |
 | Energy, typical, both supplies with clock buffers | at most 25 pJ/bit | 23.53 pJ/bit | schematic | the same lane run |
 | Far-end baseline before the first compared bit | within 2 mV | -0.06 mV | schematic | the same lane run |
-| PRBS7 at slow, fast, cold and hot | 0 errors | no figure: the clock tree's run stops at slow and hot, and the lane passes its 45 minutes at fast and cold (unmet) | schematic | CI run of 2026-12-21 |
+| PRBS7 at slow, fast, cold and hot | 0 errors | no figure: at slow and hot the whole lane's operating point fails after a NaN of the npn13G2 self-heating model, and the lane passes its 45 minutes at fast and cold (unmet) | schematic | lane runs at slow and hot and CI run of 2026-12-21 |
 | Model against transistors on the far-end eye | within 20% | 8.2% at typical (model 152.9 mV, lane 166.5 mV) | model and schematic | the same lane run |
-| Timing margin at 1e-12 | at least 0.2 UI | 0.394 (typ), 0.352 (slow), 0.441 (fast), 0.382 (cold); no figure at hot (unmet) | model | model bench, CI run of 2026-12-21 |
+| Timing margin at 1e-12 | at least 0.2 UI | 0.394 (typ), 0.352 (slow), 0.441 (fast) in the CI run of 2026-12-21; 0.382 (cold), 0.411 (hot) | model | model bench, runs of 2026-12-21 |
 | Calibrated swing and common-mode error | 760 to 840 mVppd, within 25 mV | 820.2 mVppd and -0.43 mV (typ), 830.4 and +2.63 (hot); no figure at slow, fast and cold (unmet) | schematic | cal bench, CI run of 2026-12-21 |
 | Calibrated swing and common mode with mismatch, ten samples at typical | 760 to 840 mVppd, within 25 mV | at least eight samples stopped on an operating point (unmet) | schematic | cal bench, CI run of 2026-12-21 |
 | Logic bench: failed checks, cases, outputs unknown after reset | 0, at least 3, 0 | 0, 15, 0 | RTL on the model's plant | logic bench, CI run of 2026-12-21 |
@@ -62,7 +62,7 @@ CPU minutes of one run of each bench, measured at the corners named.
 |---|---|
 | lane | 27 at typ (the lane's own run 24.6, 5.70 CPU s a bit); 45 at fast and cold, where it stops at its limit |
 | cal | 28 at typ and 41 at hot a sample; runs that lose an operating point stop earlier, and up to 60 |
-| model | 1.3 at typ, 1.7 at slow, 3.1 at fast, 9.4 at cold |
+| model | 1.3 at typ, 1.7 at slow, 3.1 at fast, 9.4 at cold, 6.9 at hot (where the pulse run starts again from the driver level's nodesets) |
 | start | 1.0 at typ, 1.1 at slow, 3.0 at fast, 7.8 at cold, 1.3 at hot |
 | devices | 1.7 at typ, 9.7 at fast, 2.3 at hot; 10 at slow and cold, where it stops at its limit |
 | logic | 0.3 |
