@@ -128,7 +128,7 @@ Data through the lane (lane bench at typ). The bench fits the model's plant to o
 of the driver level at its corner, runs the logic's bring-up on that plant, and runs the whole
 transistor lane with the codes that the logic locked and the reset FFE weights (pre 1, post 10),
 from an operating point of the whole lane, with 110 bits of pre-roll and 128 compared bits of
-PRBS7 through the project's channel. The figures below are from the CI run of 2026-12-21, in
+PRBS7 through the project's channel. The figures below are from the CI run on c3d228d (2026-12-21), in
 which the logic on the typical plant locked codes 687 and 322.
 
 .. list-table::
@@ -153,9 +153,9 @@ which the logic on the typical plant locked codes 687 and 322.
 
 .. image:: eye_typ.png
 
-Model (model bench, plan codes, pre 1, post 10; typ, slow and fast from the CI run of 2026-12-21,
-cold and hot from runs of the same day in which the pulse run at hot started again from the
-driver level's own operating point). The timing margin is the
+Model (model bench, plan codes, pre 1, post 10; typ, slow, fast and cold from the CI run on
+c3d228d (2026-12-21) and hot from a run of the same day on the model bench as committed in
+042e060; the CI run on 1f919d1 gave the same timing margins at all five corners). The timing margin is the
 whole opening of the 1e-12 contour of the worst-case eye at the +/-20 mV band widened by
 7.03 times the noise (1 mV at the receiver and the driver's own), less 2 x 7.03 x 0.5 ps of
 random jitter.
@@ -194,13 +194,13 @@ random jitter.
      - 0.666 mV rms
      - 0.805 mV rms
 
-In the CI run of 2026-12-21 the model bench found no operating point at the hot corner. Its runs
+In the CI run on c3d228d the model bench found no operating point at the hot corner. Its runs
 now go again from nodesets of the driver level's own operating point where their own start fails
-(model note), and the hot column comes from such a run.
+(model note).
 
 .. image:: bathtub_typ.png
 
-Calibration path (cal bench, one sample without mismatch at each corner, CI run of 2026-12-21).
+Calibration path (cal bench, one sample without mismatch at each corner, CI run on c3d228d (2026-12-21)).
 The swing is read
 from the pad waveform with the codes that the calibration module picked; the limits are 760 to
 840 mVppd and +/-25 mV.
@@ -238,13 +238,13 @@ from the pad waveform with the codes that the calibration module picked; the lim
      -
      -
 
-With the kit's mismatch (ten samples at typical, CI run of 2026-12-21), at least eight samples
+With the kit's mismatch (ten samples at typical, CI run on c3d228d (2026-12-21)), at least eight samples
 stopped on an operating point that ngspice did not find.
 
 The logic's bring-up on the plan's plant at each corner (logic bench) ends within 0.3 mV of the
 common-mode target and between 799.5 and 800.3 mVppd.
 
-Device voltages in DC (devices bench, CI run of 2026-12-21), over the driver level at both ends
+Device voltages in DC (devices bench, CI run on c3d228d (2026-12-21)), over the driver level at both ends
 of the calibration range with data one and zero, in burst idle, and every block's unit bench:
 
 .. list-table::
@@ -273,7 +273,7 @@ of the calibration range with data one and zero, in burst idle, and every block'
 
 At the slow and cold corners the bench did not finish within its 10 minutes.
 
-Output stage with pads (return_loss deck, CI run of 2026-12-21): sdd22 at most -14.37 dB at
+Output stage with pads (return_loss deck, CI run on c3d228d (2026-12-21)): sdd22 at most -14.37 dB at
 typical and -11.49 dB at the worst corner (slow); the lane's own load on each pad 128.8 fF at
 typical and 135.2 fF at the worst corner (cold).
 

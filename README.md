@@ -26,23 +26,23 @@ or from the model, and names the run that made it. The limits are the specificat
 
 | Figure | Limit | Result | Kind | Run |
 |---|---|---|---|---|
-| PRBS7 errors at the far-end slicer, typical | 0 | 0 of 128 compared bits | schematic | lane at typ with codes 687 and 322 from the logic on the model's plant, CI run of 2026-12-21 |
-| Far-end eye at the slicer, typical | at least 60 mV and 0.40 UI (on the extracted stage) | 166.5 mV, 0.71 UI | schematic | the same lane run |
+| PRBS7 errors at the far-end slicer, typical | 0 | 0 of 128 compared bits | schematic | lane at typ with codes from the logic on the model's plant, CI run on 1f919d1 |
+| Far-end eye at the slicer, typical | at least 60 mV and 0.40 UI (on the extracted stage) | 166.2 mV, 0.71 UI | schematic | the same lane run |
 | Energy, typical, both supplies with clock buffers | at most 25 pJ/bit | 23.53 pJ/bit | schematic | the same lane run |
-| Far-end baseline before the first compared bit | within 2 mV | -0.06 mV | schematic | the same lane run |
-| PRBS7 at slow, fast, cold and hot | 0 errors | no figure: at slow and hot the whole lane's operating point fails after a NaN of the npn13G2 self-heating model, and the lane passes its 45 minutes at fast and cold (unmet) | schematic | lane runs at slow and hot and CI run of 2026-12-21 |
-| Model against transistors on the far-end eye | within 20% | 8.2% at typical (model 152.9 mV, lane 166.5 mV) | model and schematic | the same lane run |
-| Timing margin at 1e-12 | at least 0.2 UI | 0.394 (typ), 0.352 (slow), 0.441 (fast) in the CI run of 2026-12-21; 0.382 (cold), 0.411 (hot) | model | model bench, runs of 2026-12-21 |
-| Calibrated swing and common-mode error | 760 to 840 mVppd, within 25 mV | 820.2 mVppd and -0.43 mV (typ), 830.4 and +2.63 (hot); no figure at slow, fast and cold (unmet) | schematic | cal bench, CI run of 2026-12-21 |
-| Calibrated swing and common mode with mismatch, ten samples at typical | 760 to 840 mVppd, within 25 mV | at least eight samples stopped on an operating point (unmet) | schematic | cal bench, CI run of 2026-12-21 |
-| Logic bench: failed checks, cases, outputs unknown after reset | 0, at least 3, 0 | 0, 15, 0 | RTL on the model's plant | logic bench, CI run of 2026-12-21 |
-| Bias settling after the reference current (own row) | at most 20 ns | over 80 ns at every corner, set by the thresholds; bias block and DAC lines within 13 ns (unmet) | schematic | start bench, CI run of 2026-12-21 |
-| Worst Vce of a bias-fed npn13G2 | at most 1.6 V | 1.464 (typ), 1.524 (fast), 1.570 V (hot); slow and cold did not finish (unmet) | schematic | devices bench, CI run of 2026-12-21 |
-| Worst Vce of a signal npn13G2 | at most 2.0 V | 1.695, 1.853, 1.671 V (typ, fast, hot) | schematic | the same devices runs |
-| Worst collector current per emitter | at most 3 mA | 2.216, 2.965, 2.202 mA (typ, fast, hot) | schematic | the same devices runs |
-| Worst sg13_lv terminal voltage in DC | at most 1.32 V | 1.20, 1.26, 1.26 V (typ, fast, hot) | schematic | the same devices runs |
-| Return loss, output stage with pads | at most -10 dB | -14.37 dB at typ; worst -11.49 dB (slow) | schematic | return_loss deck, CI run of 2026-12-21 |
-| Lane's own load on each pad | at most 140 fF | 128.8 fF at typ; worst 135.2 fF (cold) | schematic | return_loss deck, CI run of 2026-12-21 |
+| Far-end baseline before the first compared bit | within 2 mV | -0.01 mV | schematic | the same lane run |
+| PRBS7 at slow, fast, cold and hot | 0 errors | no figure: the lane ran past its 45 minutes at every other corner, and at slow and hot its operating point fails after a NaN of the npn13G2 self-heating model (unmet) | schematic | CI run on 1f919d1 and lane runs of 2026-12-21 at slow and hot |
+| Model against transistors on the far-end eye | within 20% | 8.0% at typical (model 152.9 mV, lane 166.2 mV) | model and schematic | the same lane run |
+| Timing margin at 1e-12 | at least 0.2 UI | 0.394 (typ), 0.352 (slow), 0.441 (fast), 0.382 (cold), 0.411 (hot) | model | model bench, CI run on 1f919d1 |
+| Calibrated swing and common-mode error | 760 to 840 mVppd, within 25 mV | 820.2 mVppd and -0.43 mV (typ), 830.4 and +2.63 (hot); no figure at slow, fast and cold (unmet) | schematic | cal bench, CI run on 1f919d1 |
+| Calibrated swing and common mode with mismatch, ten samples at typical | 760 to 840 mVppd, within 25 mV | at least eight samples stopped on an operating point (unmet) | schematic | cal bench, CI run on 1f919d1 |
+| Logic bench: failed checks, cases, outputs unknown after reset | 0, at least 3, 0 | 0, 15, 0 | RTL on the model's plant | logic bench, CI run on 1f919d1 |
+| Bias settling after the reference current (own row) | at most 20 ns | over 80 ns at every corner, set by the thresholds; bias block and DAC lines within 13 ns (unmet) | schematic | start bench, CI run on 1f919d1 |
+| Worst Vce of a bias-fed npn13G2 | at most 1.6 V | 1.464 (typ), 1.570 V (hot); 1.524 (fast) in the CI run on c3d228d; slow and cold did not finish, nor fast on 1f919d1 (unmet) | schematic | devices bench, CI run on 1f919d1 |
+| Worst Vce of a signal npn13G2 | at most 2.0 V | 1.695 (typ), 1.671 V (hot); 1.853 (fast) in the CI run on c3d228d | schematic | the same devices runs |
+| Worst collector current per emitter | at most 3 mA | 2.216 (typ), 2.202 mA (hot); 2.965 (fast) in the CI run on c3d228d | schematic | the same devices runs |
+| Worst sg13_lv terminal voltage in DC | at most 1.32 V | 1.20 (typ), 1.26 V (hot); 1.26 (fast) in the CI run on c3d228d | schematic | the same devices runs |
+| Return loss, output stage with pads | at most -10 dB | -14.37 dB at typ; worst -11.49 dB (slow) | schematic | return_loss deck, CI run on 1f919d1 |
+| Lane's own load on each pad | at most 140 fF | 128.8 fF at typ; worst 135.2 fF (cold) | schematic | return_loss deck, CI run on 1f919d1 |
 | Channel loss at 5 GHz | 14 dB within 0.3 dB | 14.00 dB | channel model | channel tests |
 
 CI runs every bench at every corner and prints the verdict with its figures; the table above
@@ -60,17 +60,17 @@ CPU minutes of one run of each bench, measured at the corners named.
 
 | Bench | CPU minutes a run |
 |---|---|
-| lane | 27 at typ (the lane's own run 24.6, 5.70 CPU s a bit); 45 at fast and cold, where it stops at its limit |
-| cal | 28 at typ and 41 at hot a sample; runs that lose an operating point stop earlier, and up to 60 |
-| model | 1.3 at typ, 1.7 at slow, 3.1 at fast, 9.4 at cold, 6.9 at hot (where the pulse run starts again from the driver level's nodesets) |
-| start | 1.0 at typ, 1.1 at slow, 3.0 at fast, 7.8 at cold, 1.3 at hot |
-| devices | 1.7 at typ, 9.7 at fast, 2.3 at hot; 10 at slow and cold, where it stops at its limit |
+| lane | 28 at typ (the lane's own run 25.8, 5.96 CPU s a bit); 45 at slow, fast, cold and hot, where it stops at its limit |
+| cal | 29 at typ and 46 at hot a sample, 32 for each mismatch sample that finished; runs that lose an operating point stop earlier, and up to 60 |
+| model | 1.5 at typ, 1.8 at slow, 3.5 at fast, 9.5 at cold, 8.0 at hot (where the pulse run starts again from the driver level's nodesets) |
+| start | 1.0 at typ, 1.3 at slow, 3.6 at fast, 8.5 at cold, 1.3 at hot |
+| devices | 1.7 at typ, 2.4 at hot; 10 at slow, fast and cold, where it stops at its limit |
 | logic | 0.3 |
 | return_loss | under 0.1 a corner |
 
-The last whole CI run (2026-12-21, 8 cores) took 83 minutes of wall time. Its runs that finished
-printed 199 CPU minutes, and the runs that stopped at a limit or on an operating point add about
-300 more by their wall time, against the plan's 150 in all.
+The last whole CI run (on 1f919d1, 2026-12-21, 8 cores) took 87 minutes of wall time. Its runs
+that finished printed 212 CPU minutes, and the runs that stopped at a limit or on an operating
+point add about 400 more by their limits, against the plan's 150 in all.
 
 ## Use
 
