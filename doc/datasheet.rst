@@ -39,7 +39,9 @@ reference places the peak threshold 200 mV above it, so the search compares the
 single-ended amplitude itself (800 mVppd differential). The common mode is then
 searched against vdd - 0.5 V. Each search runs ten steps with the comparator
 straight and ten swapped; the code is the mean of the two, which cancels the
-offset of everything after the swap.
+offset of everything after the swap. The bring-up's waits are set for a far end with 10 nF of
+coupling a side into 50 ohm, and a larger coupling capacitor can make the common-mode search
+fail.
 
 Pins
 ----
@@ -238,14 +240,24 @@ from the pad waveform with the codes that the calibration module picked; the lim
      -
      -
 
-With the kit's mismatch (ten samples at typical, CI run on c3d228d (2026-12-21)), at least eight samples
-stopped on an operating point that ngspice did not find.
+With the kit's mismatch the calibrated swing misses 760 to 840 mVppd. The swing search compares
+the peak detector with the peak threshold, which is the common-mode detector's output plus 200
+mV, and mismatch of the detector followers, the rsil dividers and the bandgap moves the
+difference between the two. An error in that difference appears four times over in the
+differential swing, and the swap sits after the selection switches, so it cancels none of it. In
+the CI run on 1f919d1 (ten samples at typical) eight samples stopped on an operating point that
+ngspice did not find, and samples 7 and 9 trained 820.1 and 792.0 mVppd.
 
 The logic's bring-up on the plan's plant at each corner (logic bench) ends within 0.3 mV of the
 common-mode target and between 799.5 and 800.3 mVppd.
 
 Device voltages in DC (devices bench, CI run on c3d228d (2026-12-21)), over the driver level at both ends
-of the calibration range with data one and zero, in burst idle, and every block's unit bench:
+of the calibration range with data one and zero, in burst idle, and every block's unit bench.
+Modulation code 0 lies outside the calibration range. There the tails carry no current and the
+pads rise toward vdd. With bias code 0 as well, a beta helper of the output stage and the
+reference's peak-threshold sinks exceed the bias-fed limit at every corner but cold, and with
+bias code 302 the sinks still exceed it at the fast and hot corners (runs of 2026-12-21 outside
+the benches, output stage note).
 
 .. list-table::
    :header-rows: 1

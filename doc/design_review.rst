@@ -240,6 +240,12 @@ in the same form.
      - minor
      - Left to the designers.
      - Pending until a bench judges it.
+   * - R12
+     - At modulation code 0 the pads rise, and the reference's peak sinks and, at bias code 0,
+       the output stage's beta helpers pass 1.6 V Vce.
+     - minor
+     - None, code 0 is outside calibration.
+     - Driver-level runs outside the benches.
    * - S1
      - The common-mode search cannot be simulated in real time (128 us a sample).
      - blocking

@@ -31,7 +31,11 @@ Device limits hold in DC and in transient at every corner:
   clock phase, as the kit's own flip-flops do (1.42 V at typical, 1.50 V at
   fast); this is not yet held to a limit.
 * An npn13G2 whose base is fed from a high impedance (mirrors, sinks, current
-  sources) stays below 1.6 V Vce. Its instance name starts with ``xqs``.
+  sources) stays below 1.6 V Vce while the output tails carry current. Its
+  instance name starts with ``xqs``. At modulation code 0 the tails carry none
+  and the pads rise toward vdd, so the reference's peak-threshold sinks can
+  exceed the limit. With bias code 0 as well, the output stage's beta helpers
+  carry no current and can exceed it too.
 * Every other npn13G2 is a signal device and stays below 2.0 V Vce, static
   data and burst idle included, and above 0.4 V while it conducts. An idle
   device that carries no current may sit lower. Its instance name starts with

@@ -106,7 +106,8 @@ xccascode cascode gnd cap_cmim w=26u l=26u $ 1 pF, an ac ground at 4 GHz
 
 * helper supply
 * one diode and 0.1 V below vdd: a helper whose tail input is zero sits near 0.2 V, and this keeps it
-* under 1.6 V at the hot corner while the main helper keeps 0.3 V at the cold corner
+* under 1.6 V at the hot corner while the main helper keeps 0.3 V at the cold corner. it needs some
+* helper current, so with the modulation and bias codes both at 0 the helpers pass 1.6 V
 xqshelperdiode vdd vdd helper_diode gnd npn13G2 Nx=1 $ 0.5 to 0.9 mA of helper current
 xrhelpersupply helper_diode helper_supply gnd rsil w=2u l=60u $ 215 ohm
 

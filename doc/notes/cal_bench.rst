@@ -357,3 +357,14 @@ in a batch now goes on in a new process, parsed from the same deck and seed: the
 waveforms of the kind of run and the balance offset are set again and the batch runs again.
 Aborted processes and failed operating points together restart a sample at most six times.
 The bench prints ngspice_restarts, and its CPU count keeps the ended process's last reading.
+
+Swing under mismatch. The swing search compares the peak detector's output with thrpk, which
+the reference places 200 mV above the common-mode detector's output. The detector followers,
+the rsil dividers and the bandgap current all carry mismatch, and each moves the peak
+detector's output against thrpk. That difference stands for a quarter of the differential
+swing, so an error in it appears four times over in the trained swing, and the row's 40 mVppd
+either side allows 10 mV of it. The swap sits after the sense_select switches, so the mean of the
+straight and swapped searches cancels the comparator's offset and none of this. A run of
+mismatch samples of the driver level outside the benches, with the search made on each
+sample's own detector errors, found swings outside 760 to 840 mVppd at the codes found. No fix
+has been designed, and the row stays pending with this cause.

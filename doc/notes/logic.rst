@@ -343,3 +343,13 @@ gave bias code 11, and the search found 78, so the following left the modulation
 codes above the trained one. The check failed the bring-up with cause 3. The second common-mode
 search now starts from 121 (78 plus 3/2 of 29), ends at 122 with the modulation code back at 574,
 and the case locks at 799 mVppd and -0.1 mV.
+
+A far end with more coupling. The bias search waits 1000 word clocks a step (6.4 us), set for the
+far end's pole of 10 nF (R + 50 ohm), about 1 us. The bring-up was run on each corner's own plant
+with the time constant taken from a larger coupling capacitor and everything else unchanged
+(``calibrate_on_plant``, runs of 2026-12-21 outside the bench). It locked at typ with 10 nF,
+30 nF, 100 nF and 1 uF a side, at slow with 10 and 30 nF, and at fast with 10, 30 and 100 nF.
+At slow, 100 nF failed with cause 3 and 1 uF with cause 2, each leaving the safe codes 712 and
+323 (944.0 mVppd and 207.7 mV below the common-mode target on that plant), and at fast 1 uF
+failed with cause 3. The waits were not changed, and the datasheet names the far end that they
+are set for.

@@ -186,6 +186,48 @@ with its collector one vbe below vdd it reached 1.68 V at the hot corner. The 21
 helper diode lowers the helper supply by about 0.1 V, which holds that helper at 1.55 V and
 leaves the main helper 0.37 V at the cold corner.
 
+That supply holds a zero-unit helper down only while some tail or the sink draws current through
+the helper diode and its 215 ohm. With the modulation and bias codes both at 0 none does, the
+helper supply rises toward vdd, and every helper passes 1.6 V except at the cold corner. The pads
+also rise once the tails stop, and the reference's peak-threshold sinks, whose collectors follow
+the common-mode detector, pass 1.6 V at the fast and hot corners even with the bias code at 302.
+The figures below are DC operating points of the driver level at pre 1, post 10, data one and
+tx_on high, written by the devices bench's own deck functions and run outside the benches on
+2026-12-21 (worst bias-fed Vce and the device that set it, and the peak-threshold sinks of the
+reference at codes 0 and 0).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - codes 0 and 0, worst
+     - codes 0 and 0, peak-threshold sinks
+     - codes 0 and 302, worst
+   * - typ
+     - 1.783 V, pre helper
+     - 1.674 V
+     - 1.557 V, peak-threshold sink
+   * - slow
+     - 1.815 V, pre helper
+     - 1.667 V
+     - 1.517 V, peak-threshold sink
+   * - fast
+     - 1.690 V, pre helper
+     - 1.689 V
+     - 1.603 V, peak-threshold sink
+   * - cold
+     - 1.566 V, keeper helper
+     - below 1.5 V
+     - 1.569 V, pad cascode
+   * - hot
+     - 1.989 V, pre helper
+     - 1.920 V
+     - 1.792 V, peak-threshold sink
+
+Code 0 lies outside the calibration range, which the devices bench runs at both ends, and the
+bring-up leaves its safe codes, not 0, when it fails. No circuit was changed. The interfaces
+chapter and the datasheet state the condition under which the bias-fed limit holds.
+
 Pair keepers in place of the bleeds. The 1 Mohm bleeds are a trickle current, so they were
 replaced by pair keepers: four of the hundred keeper emitters (two on the main pair emitter, one
 each on pre and post, 48 under each pad cascode), mirrored from the keeper reference and run only

@@ -34,7 +34,7 @@ or from the model, and names the run that made it. The limits are the specificat
 | Model against transistors on the far-end eye | within 20% | 8.0% at typical (model 152.9 mV, lane 166.2 mV) | model and schematic | the same lane run |
 | Timing margin at 1e-12 | at least 0.2 UI | 0.394 (typ), 0.352 (slow), 0.441 (fast), 0.382 (cold), 0.411 (hot) | model | model bench, CI run on 1f919d1 |
 | Calibrated swing and common-mode error | 760 to 840 mVppd, within 25 mV | 820.2 mVppd and -0.43 mV (typ), 830.4 and +2.63 (hot); no figure at slow, fast and cold (unmet) | schematic | cal bench, CI run on 1f919d1 |
-| Calibrated swing and common mode with mismatch, ten samples at typical | 760 to 840 mVppd, within 25 mV | at least eight samples stopped on an operating point (unmet) | schematic | cal bench, CI run on 1f919d1 |
+| Calibrated swing and common mode with mismatch, ten samples at typical | 760 to 840 mVppd, within 25 mV | the swing misses 760 to 840 mVppd, because detector and threshold mismatch moves their difference and the swap, which sits after the selection switches, cannot cancel it. Eight samples also stopped on an operating point, and samples 7 and 9 trained 820.1 and 792.0 mVppd, +19.1 and +6.4 mV (unmet) | schematic | cal bench, CI run on 1f919d1 |
 | Logic bench: failed checks, cases, outputs unknown after reset | 0, at least 3, 0 | 0, 15, 0 | RTL on the model's plant | logic bench, CI run on 1f919d1 |
 | Bias settling after the reference current (own row) | at most 20 ns | over 80 ns at every corner, set by the thresholds; bias block and DAC lines within 13 ns (unmet) | schematic | start bench, CI run on 1f919d1 |
 | Worst Vce of a bias-fed npn13G2 | at most 1.6 V | 1.464 (typ), 1.570 V (hot); 1.524 (fast) in the CI run on c3d228d; slow and cold did not finish, nor fast on 1f919d1 (unmet) | schematic | devices bench, CI run on 1f919d1 |
