@@ -323,17 +323,26 @@ def main(argv=None):
     parser.add_argument("--jobs", type=int, default=1, help="ngspice processes at a time")
     parser.add_argument("--keep-going", action="store_true",
                         help="print the figures of the runs that worked even when one failed")
+    parser.add_argument("--unit", action="append", default=[],
+                        help="only this block's unit bench, without the driver level (repeatable)")
     args = parser.parse_args(argv)
+    benches = sorted(UNIT_BENCHES.glob("*.sp"))
+    if args.unit:
+        benches = [path for path in benches if path.stem in args.unit]
+        if len(benches) != len(set(args.unit)):
+            print("error: a named block has no unit bench", file=sys.stderr)
+            return 2
     folder = args.out or pathlib.Path(os.environ.get("SIGNOFF_DIR", ROOT / "build" / "runs" / f"devices.{args.corner}"))
     folder.mkdir(parents=True, exist_ok=True)
 
     errors = []
     jobs = []
     try:
-        jobs += [(run, deck, rawname, folder / name) for run, deck, rawname, name in driver_runs(args.corner)]
+        if not args.unit:
+            jobs += [(run, deck, rawname, folder / name) for run, deck, rawname, name in driver_runs(args.corner)]
     except (spice.SimulationError, flatten.NetlistError) as exc:
         errors.append(f"driver: {exc}")
-    for path in sorted(UNIT_BENCHES.glob("*.sp")):
+    for path in benches:
         try:
             run, deck, rawname = unit_run(path, args.corner)
             jobs.append((run, deck, rawname, folder / path.stem))
@@ -364,11 +373,20 @@ def main(argv=None):
         summary = [f"{run.label:8s} {run.points[0][:60]:60s} {name:28s} {value:10.4g}" for run in finished
                    for name, value in worst([run], complete=False)[0].items()]
         (folder / "figures.txt").write_text("\n".join(summary) + "\n")
-        figures, where = worst(finished)
+        figures, where = worst(finished, complete=not args.unit)
+        if args.unit:
+            judged = sum(len(run.devices) for run in finished)
+            print(f"devices_judged = {judged}")
+            if judged == 0 and not errors:
+                print(f"cpu_s = {cpu_seconds:.1f}")
+                return 0
+        if not figures:
+            raise spice.SimulationError("no device to judge")
     except spice.SimulationError as exc:
         print(f"error: {exc}", file=sys.stderr)
         return 1
-    for name in FIGURES:
+    # a block alone may hold no device of a kind, and then that figure is not printed
+    for name in (name for name in FIGURES if name in figures):
         value = figures[name]
         device, label, point = where[name]
         print(f"{name} = {value:.6g}")

@@ -120,6 +120,12 @@ Operating conditions
      - 2.625 V, 1.26 V
      - 105 C
 
+Each block's unit bench also runs outside CI at the cold corner and at three crossings that the
+ranges allow: ff devices and bcs passives at 2.375 V and 105 C, ss devices with bcs passives at
+2.375 V and 105 C, and ff devices with wcs passives at 2.625 V and -40 C. In the run of
+2026-12-22 every bench ran through with no wrong bit or decision, and every DC device figure
+lies within the device rows (crossed-corners note).
+
 Characteristics
 ---------------
 

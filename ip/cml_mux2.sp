@@ -17,6 +17,8 @@ cfn ckfn gnd 10f $ estimate, clock route to six pairs
 * about 0.2 V above its collector.
 
 * master a, transparent while ck high
+* the idle input pair of a holding master steers its bleed against the held bit, so that bleed
+* is 15 uA (20 uA lost the bit with ss devices, bcs loads and 105 C)
 xrmac vdd mac gnd rppd w=1u l=1.11u $ 70 mV shift at 0.2 mA
 xrmap mac map gnd rppd w=1u l=2.19u $ 120 mV swing
 xrman mac man gnd rppd w=1u l=2.19u $ 120 mV swing
@@ -28,7 +30,7 @@ xqma5 mat ckfp mae5 gnd npn13G2 Nx=1 $ 0.2 mA, smallest device
 xqma6 mah ckfn mae6 gnd npn13G2 Nx=1 $ 0.2 mA, smallest device
 xrma5 mae5 mas gnd rppd w=1u l=2.66u $ 150 mV degeneration, tail headroom at hot
 xrma6 mae6 mas gnd rppd w=1u l=2.66u $ 150 mV degeneration, tail headroom at hot
-xrmat mat mas gnd rppd w=0.5u l=86u $ 45 kohm, about 20 uA bleed
+xrmat mat mas gnd rppd w=0.5u l=129u $ 60 kohm, about 15 uA bleed, holds against the data
 xrmah mah mas gnd rppd w=0.5u l=86u $ 45 kohm, about 20 uA bleed
 xmma mas bias gnd gnd sg13_lv_nmos w=4u l=0.5u m=2 as=1.36p ad=1.36p ps=8.68u pd=8.68u $ two units
 cmap map gnd 4f $ estimate, route to slave a
@@ -52,7 +54,7 @@ xmsa sas bias gnd gnd sg13_lv_nmos w=4u l=0.5u m=3 as=1.36p ad=1.36p ps=8.68u pd
 csap sap gnd 4f $ estimate, route to the selector
 csan san gnd 4f $ estimate, route to the selector
 
-* master b, transparent while ck high
+* master b, transparent while ck high, sized as master a
 xrmbc vdd mbc gnd rppd w=1u l=1.11u $ 70 mV shift at 0.2 mA
 xrmbp mbc mbp gnd rppd w=1u l=2.19u $ 120 mV swing
 xrmbn mbc mbn gnd rppd w=1u l=2.19u $ 120 mV swing
@@ -64,7 +66,7 @@ xqmb5 mbt ckfp mbe5 gnd npn13G2 Nx=1 $ 0.2 mA, smallest device
 xqmb6 mbh ckfn mbe6 gnd npn13G2 Nx=1 $ 0.2 mA, smallest device
 xrmb5 mbe5 mbs gnd rppd w=1u l=2.66u $ 150 mV degeneration, tail headroom at hot
 xrmb6 mbe6 mbs gnd rppd w=1u l=2.66u $ 150 mV degeneration, tail headroom at hot
-xrmbt mbt mbs gnd rppd w=0.5u l=86u $ 45 kohm, about 20 uA bleed
+xrmbt mbt mbs gnd rppd w=0.5u l=129u $ 60 kohm, about 15 uA bleed, holds against the data
 xrmbh mbh mbs gnd rppd w=0.5u l=86u $ 45 kohm, about 20 uA bleed
 xmmb mbs bias gnd gnd sg13_lv_nmos w=4u l=0.5u m=2 as=1.36p ad=1.36p ps=8.68u pd=8.68u $ two units
 cmbp mbp gnd 4f $ estimate, route to slave b

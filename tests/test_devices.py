@@ -339,6 +339,24 @@ def test_an_unclassified_device_or_an_empty_figure_fails():
         devices_bench.worst([run])
 
 
+def test_a_block_alone_keeps_only_its_kinds_of_device():
+    run = figure_run("a", 1.7, 1.2, 1e-3, 1e-3)
+    run.devices = [d for d in run.devices if d.path != "xcell.xqbias"]
+    figures, _ = devices_bench.worst([run], complete=False)
+    assert "npn_vce_bias_max_v" not in figures
+    assert figures["npn_vce_signal_max_v"] == pytest.approx(1.7)
+    assert figures["mos_lv_max_v"] == pytest.approx(1.8)
+
+
+def test_a_block_without_devices_is_judged_empty(tmp_path, capsys):
+    assert devices_bench.main(["--unit", "pad", "--out", str(tmp_path)]) == 0
+    assert "devices_judged = 0" in capsys.readouterr().out
+
+
+def test_unknown_unit_bench_is_refused(tmp_path):
+    assert devices_bench.main(["--unit", "nokit_block", "--out", str(tmp_path)]) == 2
+
+
 class Rows:
     def __init__(self, rows, sweep):
         self.label = "driver"

@@ -249,11 +249,12 @@ print swing_mv swing_min_mv swing_max_mv eye_mv glitch_mv glitch_pct idd_ma powe
 * setup and hold, the data phase swept by bisection after 8 ps coarse steps
 * a point passes when all twelve output bits of a short run are right
 * side 0 moves the change toward the edge from before, side 1 from after
+* until a point passes, the search steps outward to 200 ps
 foreach side 0 1
   set pass = 999
   set fail = -999
   set try = 40
-  repeat 16
+  repeat 24
     let lagv = -1p*$try
     if $side > 0.5
       let lagv = 1p*$try - 2*ui
@@ -287,14 +288,17 @@ foreach side 0 1
     if $pass - $fail < 1.5
       break
     end
-    if $pass > 998
-      break
-    end
     let next = $try - 8
     if $fail > -999
       let next = floor(($pass + $fail)/2)
     end
+    if $pass > 998
+      let next = $try + 8
+    end
     if next < -60
+      break
+    end
+    if next > 200
       break
     end
     set try = "$&next"

@@ -71,23 +71,33 @@ let cycles = 48
 let first_edge = 2.025n
 let last = 3686.4n
 
-* decisions 1 ns after each of the last 8 edges of every window
+* decisions just before the clock falls, after each of the last 8 edges of every window
+* the logic holds its clock high for a whole word clock and reads the held output, so decisions
+* are read at the end of this bench's shorter high phase, and those unmade 1 ns after the edge
+* are counted as late
 let wrong_decisions = 0
+let late_decisions = 0
 let out_faults = 0
 let w = 0
 repeat 12
   let expect = 1 - 2*(w - 2*floor(w/2))
   let c = cycles - 8
   repeat 8
-    let ts = first_edge + (cycles*w + c)*period + 1n
+    let ts = first_edge + (cycles*w + c)*period + 3n
     meas tran vout find v(out) at=$&ts
     meas tran vp find v(xcompare.decidep) at=$&ts
     meas tran vn find v(xcompare.deciden) at=$&ts
     let bad = (expect*(vout - half) lt 0.4*top) + (expect*(vp - vn) lt 0.8*top)
     let wrong_decisions = wrong_decisions + (bad gt 0)
+    let ts = first_edge + (cycles*w + c)*period + 1n
+    meas tran vout find v(out) at=$&ts
+    meas tran vp find v(xcompare.decidep) at=$&ts
+    meas tran vn find v(xcompare.deciden) at=$&ts
+    let late = (expect*(vout - half) lt 0.4*top) + (expect*(vp - vn) lt 0.8*top)
+    let late_decisions = late_decisions + (late gt 0)*(bad eq 0)
     let c = c + 1
   end
-  let t1 = first_edge + (cycles*w + cycles - 8)*period + 1n
+  let t1 = first_edge + (cycles*w + cycles - 8)*period + 3n
   let t2 = first_edge + (cycles*w + cycles)*period
   meas tran outmax max v(out) from=$&t1 to=$&t2
   meas tran outmin min v(out) from=$&t1 to=$&t2
@@ -95,7 +105,7 @@ repeat 12
   let out_faults = out_faults + fault
   let w = w + 1
 end
-print wrong_decisions out_faults
+print wrong_decisions late_decisions out_faults
 
 * clock to out at +/-0.2 mV over the last 8 edges at each common mode
 let delay = 0

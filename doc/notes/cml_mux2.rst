@@ -108,3 +108,90 @@ The unit bench before and after the change of slave b, each corner run as
      - 2.041, 2.041
      - -9 and 14, unchanged
      - 0.591, 0.591
+
+Master hold
+-----------
+
+At the crossing of slow devices with fast passives the setup and hold search of the unit bench
+found no passing hold point and printed 999 ps, and its setup side passed down to its floor of
+-56 ps. The main run had no wrong bit. Its data change at the rising clock edges, when the masters
+turn transparent, so no master ever holds against new data there. In the short runs of the search
+the data change while the masters hold, and the idle input pair of a master then steers its 20 uA
+bleed against the held bit. In the short run with the change 200 ps after the sampling edge, the
+held level of master a fell from 110 mV to 35 mV before the next rising edge. In its next hold
+it fell to zero, and slave a passed the new bit. The masters held about 90 mV against the data at
+the slow corner and 71 to 76 mV at the hot corner in the same run. The failure is the cell's.
+These held levels come from single short runs of the search's deck at a fixed data phase, with
+the internal nodes written out. The search also stopped when its first try at 40 ps failed, so
+it could not have printed a hold time longer than 40 ps.
+
+The input pair of each master now bleeds 15 uA through 60 kohm, and its hold pair keeps 20 uA.
+With the change 40 ps after the edge, the masters now hold 63 to 72 mV against the data at that
+crossing. The idle input device runs at less current, so its Vce is a few mV lower, and the
+smallest Vce falls from 0.440 to 0.434 V at the slow corner and from 0.445 to 0.436 V at the hot
+corner. A master swing of 150 mV from a 55 mV shift also mended the hold, with 22 ps at the
+crossing, but it raised the glitch at the typical corner from 7.44 to 7.75% and moved the setup
+and hold there from -10 and 15 ps to -5 and 9 ps, so it was not kept.
+
+Until a point passes, the search now steps outward by 8 ps up to 200 ps. With the earlier cell
+at that crossing it still finds no passing hold point, so the figure of 999 ps stands for that
+cell.
+
+The table gives the unit bench before and after the change. Each corner ran on 2026-12-22 as
+``build/venv/bin/python -m smitx.spice benches/blocks/cml_mux2.sp --corner CORNER``, and the runs
+before the change at slow, fast, cold and hot took the earlier cell through ``SIGNOFF_NETLIST``. The crossing ran with
+``--corner typ`` and ``SIGNOFF_HEADER`` set to the header that ``benches/crossed.py`` writes for
+it. None of the runs has a wrong bit.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Swing (mV)
+     - Glitch (%)
+     - Current (mA)
+     - Setup, hold (ps)
+     - Smallest Vce (V)
+   * - typ
+     - 305.8, 305.8
+     - 7.44, 7.49
+     - 2.271, 2.271
+     - -10 and 15, unchanged
+     - 0.525, 0.523
+   * - slow
+     - 303.7, 303.7
+     - 8.71, 8.57
+     - 2.182, 2.181
+     - -21 and 30, -20 and 27
+     - 0.440, 0.434
+   * - fast
+     - 298.8, 298.8
+     - 6.97, 6.98
+     - 2.388, 2.388
+     - -4 and 8, -4 and 7
+     - 0.590, 0.591
+   * - hot
+     - 282.0, 282.0
+     - 5.57, 5.58
+     - 2.484, 2.483
+     - -14 and 23, -13 and 19
+     - 0.445, 0.436
+   * - cold
+     - 312.6, 312.5
+     - 11.27, 11.22
+     - 2.041, 2.040
+     - -9 and 14, unchanged
+     - 0.591, 0.591
+   * - slow_devices_fast_passives
+     - 244.8, 244.8
+     - 9.07, 9.53
+     - 2.261, 2.260
+     - -56 and 999, -26 and 38
+     - 0.480, 0.471
+
+After the change, ``build/venv/bin/python benches/crossed.py --jobs 1 cml_mux2`` ran the bench at
+all four crossings on 2026-12-22 with no wrong bit and every DC figure within the device rows.
+Setup and hold came out at -16 and 24 ps at fast_hot_low and -3 and 6 ps at
+fast_devices_slow_passives. The lane bench at the typical corner then gave 0 errors in 128 bits,
+an eye of 166.2 mV and 0.71 UI and 23.53 pJ/bit, as before the change (run of 2026-12-22). The
+devices bench at the locked corners and mismatch runs were not run for this change.

@@ -32,10 +32,18 @@ slow corners, within one step of its 4.2 uV ramp. The extra inverter added about
 Decision time at the cold corner
 --------------------------------
 
-The unit bench makes 16 wrong decisions at the cold corner, all in the +/-0.2 mV
-windows at 0.5 V common mode. It reads each decision 1 ns after the clock edge,
+The unit bench made 16 wrong decisions at the cold corner, all in the +/-0.2 mV
+windows at 0.5 V common mode. It read each decision 1 ns after the clock edge,
 and the cell takes 1332 ps there (728 ps at 0.85 V common mode). The decisions
-are right, only late. This is not mended.
+were right, only late. This is not mended.
+
+The logic holds the comparator clock high for a whole word clock, and its first
+synchroniser flip-flop takes the output on the clk_word edge at the end of that
+high phase. The bench now reads each decision at the same place, 3 ns after the
+edge and just before its own clock falls, and counts those not yet made 1 ns
+after the edge as late. At the cold corner (run of 2026-12-22) it makes no wrong
+decision and 16 late ones, again all in the +/-0.2 mV windows at 0.5 V common
+mode, with the same delays of 1332 and 728 ps.
 
 The latch is a pair of cross-coupled inverters, and at the cold corner vddl
 (1.14 V) is about Vtn + |Vtp|. In a short run at 0.5 V common mode with +/-0.2 mV
@@ -70,3 +78,87 @@ dynamic gmin stepping at the cold corner, and directly at the other corners. Out
 and outb are held by the keepers alone in the low phase, and in the cal bench the
 point leaves them half way between their states. In the tried cell the point needed gmin
 stepping at every corner, with the keepers removed as well.
+
+Output kick at the fast hot crossing
+------------------------------------
+
+The unit bench was run on 2026-12-22 at the locked cold corner, at the three
+crossed corners of benches/crossed.py and at the typical corner. A crossing runs
+with its header, written by ``spice.header`` from ``crossed.CROSSINGS``, in a
+file named by SIGNOFF_HEADER, as here for fast_hot_low::
+
+    SIGNOFF_HEADER=fhl.sp build/venv/bin/python -m smitx.spice \
+        benches/blocks/comparator.sp --corner typ --out build/fhl
+
+.. list-table::
+   :header-rows: 1
+
+   * - corner
+     - wrong
+     - late
+     - out faults
+     - delay (ps)
+     - offset (uV)
+     - hysteresis (uV)
+   * - cold
+     - 0
+     - 16
+     - 0
+     - 1332, 728
+     - 0.0, 0.0
+     - 2.6, 2.6
+   * - fast_hot_low
+     - 0
+     - 0
+     - 2
+     - 333, 278
+     - -6.3, -25.0
+     - -9.9, -47.4
+   * - slow_devices_fast_passives
+     - 0
+     - 0
+     - 0
+     - 664, 528
+     - 0.0, 0.0
+     - 2.6, 2.6
+   * - fast_devices_slow_passives
+     - 0
+     - 0
+     - 0
+     - 377, 254
+     - 0.0, -2.1
+     - 2.6, -1.5
+   * - typ
+     - 0
+     - 0
+     - 0
+     - 499, 363
+     - 0.0, 0.0
+     - 2.6, 2.6
+
+Each pair gives the figure at 0.5 V and then at 0.85 V common mode. The slow,
+fast and hot corners were not run, since the cell did not change.
+
+Both out faults at fast_hot_low lie in the +/-0.2 mV windows at 0.85 V common
+mode, one in each, and come from a kick on out at every rising clock edge. The
+latch waits at its common level of about 0.56 V for some 100 ps at this corner,
+and in that time setb and clearb both fall and set and clear both rise to 0.3 to
+0.7 V, so both sides of the output latch are driven until the latch parts. A held
+0 rose to 0.31 V, beyond the bench's 10% limit from 290 to 349 ps after the edge,
+and a held 1 fell to 0.99 V, beyond 90%, from 249 to 271 ps. Out was back at its
+rail 0.4 ns after the edge with the right decision at every edge. The same kick
+reaches up to 65 mV in the +/-100 mV windows. Between the edges the held levels
+stayed within 1.5 mV of the rails, so leakage at 105 C does not droop them.
+
+The kick cannot reach a decision of the logic, and the cell is not changed. The
+logic raises cmp_clk after one clk_word edge, and its synchroniser takes out on
+the next edge, 6.4 ns later, and on later ones with the clock low. The kick ends
+0.4 ns after cmp_clk rises, about 6 ns before the first of those edges. It also
+stays 0.26 V short of mid-rail, where the keepers would flip, and the winning
+side drives out to its level in any case.
+
+The hysteresis of -47 uV at 0.85 V common mode is an upward trip point of
+-48.7 uV against a downward one of -1.3 uV, so the held state moves the next trip
+point by at most 47 uV at the comparator input. Referred to the pads through the
+dividers' gain of 0.512 this is 92 uV, under a tenth of the 1 mV allowed for the
+comparator and the dividers after the swapped pair. Its cause was not traced.

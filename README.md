@@ -84,8 +84,8 @@ make test    # lint and synthesis of the logic, the unit tests, then signoff run
 ```
 
 `make lane CORNER=slow` runs another corner; `make cal`, `make devices` and `make logic` run
-those benches alone, and `make crossed` runs every block's unit bench at the crossed corners
-(outside CI; its results are in the crossed-corners note). `.ci/run` installs what is missing
+those benches alone, and `make crossed` runs every block's unit bench and its DC device check at
+the crossed corners (outside CI; its results are in the crossed-corners note). `.ci/run` installs what is missing
 and runs `make test`. Verilator, Yosys with its built-in read_slang, Icarus Verilog and ngspice
 come with the machine.
 
