@@ -3,8 +3,6 @@ import pathlib
 import shutil
 import subprocess
 
-import pytest
-
 from smitx import spice
 
 ROOT = pathlib.Path(__file__).resolve().parent.parent
