@@ -84,10 +84,10 @@ make test    # lint and synthesis of the logic, the unit tests, then signoff run
 ```
 
 `make lane CORNER=slow` runs another corner; `make cal`, `make devices` and `make logic` run
-those benches alone, and `make crossed` runs every block's unit bench and its DC device check at
-the crossed corners (outside CI; its results are in the crossed-corners note). `.ci/run` installs what is missing
-and runs `make test`. Verilator, Yosys with its built-in read_slang, Icarus Verilog and ngspice
-come with the machine.
+those benches alone, and `make crossed` runs every block's unit bench and its DC device check
+at the crossed corners (outside CI; its results are in the crossed-corners note). `.ci/run`
+installs what is missing and runs `make test`. Verilator, Yosys with its built-in read_slang,
+Icarus Verilog and ngspice come with the machine.
 
 Sign-off uses the `signoff` command, a tool this project needs and does not
 contain. Its last line is the verdict, and only `SIGNOFF PASS` is signed off.
